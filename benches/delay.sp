@@ -1,0 +1,44 @@
+* delay  wake delay for a 40 mV storage step across the threshold
+.include cells/sourcewake.spice
+.include benches/fixtures.spice
+
+* ---------------------------------------------------------------- storage
+* Search run (search=1): quick charge to 0.9 V, then 20 V/s to the wake.
+* Step run (search=0): from the asleep state 20 mV below that level, a 1 us
+* step to 20 mV above it at 30 ms.
+.param search=1 vlow=1.08 vhigh=1.12
+vramp    supply mid PWL(0 0 1m {0.9*search} 3m {0.9*search} 23m {1.3*search})
+vstep    mid 0 PWL(0 0 1m {0.9*(1 - search)} 3m {0.9*(1 - search)} 10m {vlow*(1 - search)}
++                  30m {vlow*(1 - search)} 30.001m {vhigh*(1 - search)})
+rsource  supply vs 5
+
+* ---------------------------------------------------------------- macro
+xdut    vs 0 load en trim3 trim2 trim1 trim0 sourcewake
+xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=8
+xload   load 0 electrode
+
+.option method=gear reltol=1e-4 abstol=1e-14
+.save v(vs) v(xdut.gate)
+
+.control
+tran 10u 23m
+let wake_margin = v(xdut.gate) - 0.9*v(vs)
+meas tran twake when wake_margin=0 fall=1 td=1m
+meas tran vwake find v(vs) at=$&twake
+let vbelow = vwake - 0.02
+let vabove = vwake + 0.02
+alterparam search = 0
+alterparam vlow = $&vbelow
+alterparam vhigh = $&vabove
+reset
+tran 1u 30.3m 29m
+let gate_share = v(xdut.gate)/v(vs)
+meas tran tgate when gate_share=0.1 fall=1 td=29.9m
+meas tran tgate90 when gate_share=0.9 fall=1 td=29.9m
+let delay = (tgate - 30m)*1e6
+let fall = (tgate - tgate90)*1e9
+echo "threshold_v = $&vwake"
+echo "twake_us = $&delay"
+echo "tfall_ns = $&fall"
+.endc
+.end

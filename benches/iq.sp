@@ -1,0 +1,25 @@
+* iq  quiescent draw from storage at {vdd} with the switch held off
+.include cells/sourcewake.spice
+.include benches/fixtures.spice
+
+* ---------------------------------------------------------------- storage
+* 0 to {vdd} in 10 ms, held for 40 ms; the last 10 ms are averaged.
+vsupply  supply 0 PWL(0 0 10m {vdd} 50m {vdd})
+rsource  supply vs 5
+
+* ---------------------------------------------------------------- macro
+xdut    vs 0 load en trim3 trim2 trim1 trim0 sourcewake
+xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=0 code=8
+xload   load 0 electrode
+
+.option method=gear reltol=1e-4 abstol=1e-14
+.tran 10u 50m
+.save i(vsupply)
+
+.control
+run
+meas tran isupply avg i(vsupply) from=40m to=50m
+let iq = -isupply*1e9
+echo "iq_na = $&iq"
+.endc
+.end

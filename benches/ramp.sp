@@ -1,0 +1,37 @@
+* ramp  wake and release on a 20 V/s storage ramp, centring trim code
+.include cells/sourcewake.spice
+.include benches/fixtures.spice
+
+* ---------------------------------------------------------------- storage
+* Quick charge to 0.9 V, 2 ms to settle, then 20 V/s up to 1.3 V and down to
+* 0.7 V. The 5 Ohm source keeps the electrode's inrush above the release level.
+.param slope=20
+vsupply  supply 0 PWL(0 0 1m 0.9 3m 0.9 {3m + 0.4/slope} 1.3 {3m + 1.0/slope} 0.7)
+rsource  supply vs 5
+
+* ---------------------------------------------------------------- macro
+xdut    vs 0 load en trim3 trim2 trim1 trim0 sourcewake
+xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=8
+xload   load 0 electrode
+
+.option method=gear reltol=1e-4 abstol=1e-14
+.tran 10u {3m + 1.0/slope}
+.save v(vs) v(xdut.gate)
+
+* ---------------------------------------------------------------- wake and release
+* Wake where GATE first falls below 90% of storage, release where it first
+* rises above 10% of storage after the wake.
+.control
+run
+let wake_margin = v(xdut.gate) - 0.9*v(vs)
+let release_margin = v(xdut.gate) - 0.1*v(vs)
+meas tran twake when wake_margin=0 fall=1 td=1m
+meas tran vwake find v(vs) at=twake
+meas tran trelease when release_margin=0 rise=1 td=twake
+meas tran vrelease find v(vs) at=trelease
+let hyst = (vwake - vrelease)*1000
+echo "vwake_v = $&vwake"
+echo "vrelease_v = $&vrelease"
+echo "hyst_mv = $&hyst"
+.endc
+.end

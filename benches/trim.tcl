@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# trim.tcl  trim search at 27 C, then the trimmed ramp
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts wake.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        puts stderr "trim: $name is not set"
+        exit 2
+    }
+}
+set workdir $env(SIGNOFF_DIR)
+set row_temp $env(SIGNOFF_TEMP)
+
+set channel [open $env(SIGNOFF_HEADER) r]
+set header [read $channel]
+close $channel
+if {![regexp -line {^\.temp\s} $header]} {
+    puts stderr "trim: the header sets no .temp"
+    exit 2
+}
+
+# ---------------------------------------------------------------- one ramp
+# Quick charge to 0.9 V, 2 ms to settle, then 20 V/s. A search ramp stops
+# at 1.3 V; a full ramp comes back down to 0.7 V for the release.
+proc ramp {tag code temp full} {
+    global workdir header root env
+    set deck [file join $workdir $tag.sp]
+    set data [file join $workdir $tag.txt]
+    file delete -force $data
+    set stop [expr {$full ? "53m" : "23m"}]
+    set channel [open $deck w]
+    puts $channel "* trim $tag, code $code, $temp C"
+    puts $channel [regsub -line {^\.temp\s.*$} $header ".temp $temp"]
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".include [file join $root cells sourcewake.spice]"
+    puts $channel ".include [file join $root benches fixtures.spice]"
+    puts $channel "vsupply supply 0 PWL(0 0 1m 0.9 3m 0.9 23m 1.3 53m 0.7)"
+    puts $channel "rsource supply vs 5"
+    puts $channel "xdut vs 0 load en trim3 trim2 trim1 trim0 sourcewake"
+    puts $channel "xpins vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=$code"
+    puts $channel "xload load 0 electrode"
+    puts $channel ".option method=gear reltol=1e-4 abstol=1e-14"
+    puts $channel ".save v(vs) v(xdut.gate)"
+    puts $channel ".control"
+    puts $channel "tran 10u $stop"
+    puts $channel "wrdata $data v(vs) v(xdut.gate)"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+    set log [file join $workdir $tag.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        puts stderr "trim: ngspice failed on $tag: $message"
+        exit 1
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -nocase -line {^\s*error} $text]} {
+        puts stderr "trim: ngspice reported an error on $tag, see $log"
+        exit 1
+    }
+    if {[catch {wake::levels [wake::read_table $data] 1e-3 $full} levels]} {
+        puts stderr "trim: $tag: $levels"
+        exit 1
+    }
+    return $levels
+}
+
+# ---------------------------------------------------------------- code at 27 C
+set centre [dict get [ramp search_code8 8 27 0] vwake]
+set code [wake::predict_code $centre 8]
+set measured [list [list 8 $centre]]
+if {$code != 8} {
+    lappend measured [list $code [dict get [ramp search_code$code $code 27 0] vwake]]
+}
+set confirmed [lindex $measured end 1]
+set next [wake::neighbour $code $confirmed]
+if {$next ne "" && $next != 8} {
+    lappend measured [list $next [dict get [ramp search_code$next $next 27 0] vwake]]
+}
+set chosen [wake::best_code $measured]
+
+# ---------------------------------------------------------------- trimmed ramp
+set final [ramp trimmed $chosen $row_temp 1]
+puts "vwake_27c_v = $centre"
+puts "trim_code = $chosen"
+puts "vwake_v = [dict get $final vwake]"
+puts "hyst_mv = [dict get $final hyst_mv]"

@@ -1,0 +1,130 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  findings of the plan reviews and their coverage
+.. ------------------------------------------------------------------------------
+
+=====================
+sourcewake plan review
+=====================
+
+1 First review
+==============
+
+The plan was reviewed before any circuit was designed, by working concrete
+cases through it by hand and by arithmetic on the kit's model figures. No
+simulation was run for the review. The table below gives each finding with
+the fix that the plan now carries and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 500 pF store empties into the 300 nF electrode while GATE is still
+       falling, so a wake taken at GATE below 10% of storage reads about
+       0.5 V or nothing.
+     - high
+     - Wake taken where GATE first falls below 90% of storage, release where
+       it first rises above 10%. The last driver stage takes GATE from 90% to
+       10% within 50 ns at ss, 0 C, 1.0 V.
+     - cold_start_wake, cold_start_off; tfall_ns of the delay bench
+   * - DR2
+     - On the 10 uF store at 50 nA the storage rises at about 2.3 mV/s, so a
+       slow TRIP edge passes microamps in the first driver stage and the
+       store stalls.
+     - high
+     - The comparator regenerates on its own, and every stage that can see a
+       slow edge passes at most 5 nA of through-current.
+     - function_typical; ``make product-ramp-hot``
+   * - DR3
+     - With VREF at +3% and an nkT/q offset at 70 C the clamp reached
+       1.339 V, and a trimmed part moved it to 1.325 V.
+     - high
+     - The clamp takes the untrimmed VREF0, starts at 1.22 V and sinks the
+       whole photocurrent within 20 mV.
+     - clamp row; ``make clamp-codes`` (codes 0 and 15)
+   * - DR4
+     - Under 50 nA at ff, 70 C the store never reaches the clamp, so the clamp
+       loop has no operating point to judge.
+     - high
+     - The clampstab bench feeds the store so that the shunt itself sinks
+       {iph}, after measuring the macro's own draw in the same deck.
+     - clamp_stability
+   * - DR5
+     - A nanoamp divider settles in 40 to 80 us, and a storage step reaches
+       HALF only in part.
+     - medium
+     - A capacitor from HALF to VSTORE matches HALF's capacitance to VSS, so
+       a step divides by two at once. The delay bench steps from the asleep
+       state.
+     - wake_delay; divider_step bench
+   * - DR6
+     - A voltage window for BIAS_OK cannot hold from ss, 0 C to ff, 70 C.
+     - medium
+     - No voltage figure for BIAS_OK. It rises only after VREF and the
+       comparator hold TRIP low, and the startup bench prints its level.
+     - cold_start_off at every corner; startup row
+   * - DR7
+     - The first rows implied about 400 whole-macro ramps in CI.
+     - medium
+     - One predicted and confirmed trim code per sample, search ramps that
+       pre-charge quickly, 12 and 8 samples, a CPU budget for each bench.
+     - bench times in the README
+   * - DR8
+     - The 70 C draw was budgeted from bias instead of off-current, and the
+       stack gives only 19 nA at 1.21 V at 70 C.
+     - medium
+     - Draw budget rebuilt with the kit's off-current ratios; the draw at
+       tt, 70 C must stay at 25 nA or less at the wake level.
+     - cold_start_wake at 70 C; ``make iq-hot``
+   * - DR9
+     - A bench source of more than about 5 Ohm lets the electrode's inrush
+       pull storage below the release level, and the macro chatters.
+     - medium
+     - Every storage voltage source in a bench has at most 5 Ohm.
+     - ramp, trim and delay benches
+
+2 Second review
+===============
+
+A second reading of the plan and the specification, again without
+simulation, gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The photodiodes share the die, so light reaches the macro's own wells.
+       At 2 pA/um2 on the well junction, 100 um2 of the divider's lower well
+       (tied to HALF) takes 0.2 nA from a 1 nA divider and raises the wake by
+       about 7 mV, which follows the light and cannot be trimmed.
+     - medium
+     - The layout must carry a closed metal light shield over the whole
+       macro and keep it apart from the photodiodes. A wake run at 500 nA
+       with the estimated residual photocurrent on the macro's wells is
+       still to be added.
+     - open; listed in signoff/pending
+   * - R2.2
+     - Only a configuration of kind models exists, so a drawn block with a
+       spacing error or a miswired EN device passes every row.
+     - high
+     - Configurations of kind analog for the comparator, driver and switch,
+       whose extracted netlists then feed the delay and ron benches.
+     - not built yet (no layout); listed in signoff/pending
+   * - R2.3
+     - With kpar = 0.1 in every bench the stack at 500 nA delivers at most
+       350 nA, so a shunt that saturates at 400 nA passes the clamp row.
+     - medium
+     - The clamp bench runs with kpar = 0, so nearly all 500 nA reaches the
+       store; wake and cold-start benches keep kpar = 0.1.
+     - clamp row
