@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------------------
+* driver_slow.sp  driver crossover current on a slow BIAS_OK ramp
+* ------------------------------------------------------------------------------
+
+.option method=gear reltol=1e-4
+.param vslow=1.32
+
+* storage at its clamp ceiling, driver supply through its own meter
+vsupply supply 0 pwl(0 0 1u {vslow})
+rsupply supply store 5
+vmeter store drvstore 0
+
+* cells
+xdriver drvstore 0 trip enable biasok gate awake driver
+xswitch store 0 gate load switch
+
+* electrode
+cload load 0 300n
+rload load 0 1k
+cawake awake 0 3f
+
+* trip and enable high, BIAS_OK from 0 to storage in 10 ms
+vtrip tripsource 0 pwl(0 0 1u {vslow})
+rtrip tripsource trip 10k
+venable enablesource 0 pwl(0 0 1u {vslow})
+renable enablesource enable 10k
+vbiasok biasoksource 0 pwl(0 0 1m 0 11m {vslow})
+rbiasok biasoksource biasok 10k
+
+.save v(store) v(gate) v(awake) v(biasok) i(vmeter)
+.tran 1u 12m
+
+.control
+run
+
+let draw = i(vmeter)
+meas tran draw_before avg draw from=0.5m to=1m
+meas tran draw_after avg draw from=11.5m to=12m
+meas tran storage avg v(store) from=0.5m to=1m
+let low_level = 0.1 * storage
+let high_level = 0.9 * storage
+meas tran snap_start when v(awake)=$&low_level rise=1 td=1m
+meas tran snap_end when v(awake)=$&high_level rise=1 td=1m
+meas tran biasok_at_snap find v(biasok) at=snap_start
+
+* The snap itself draws microamps for nanoseconds to charge the last stages,
+* so it is kept out of the peak and reported as charge.
+let window_start = snap_start - 1u
+let window_end = snap_end + 2u
+meas tran peak_before max draw from=1m to=$&window_start
+meas tran peak_after max draw from=$&window_end to=11.5m
+meas tran snap_charge integ draw from=$&window_start to=$&window_end
+
+let steady = draw_before
+if draw_after > draw_before
+  let steady = draw_after
+end
+let peak = peak_before
+if peak_after > peak_before
+  let peak = peak_after
+end
+let through_na = (peak - steady) * 1e9
+let snap_charge_pc = (snap_charge - steady * (window_end - window_start)) * 1e12
+echo "through_na = $&through_na"
+echo "snap_charge_pc = $&snap_charge_pc"
+echo "biasok_wake_v = $&biasok_at_snap"
+.endc
+.end

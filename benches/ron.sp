@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* ron.sp  load switch on-resistance at 0.9 V storage
+* ------------------------------------------------------------------------------
+
+.option method=gear reltol=1e-4
+.param vstore=0.9
+
+* stiff storage, the switch current through its own meter
+vsupply store 0 pwl(0 0 1u {vstore})
+vmeter store switchstore 0
+
+* cells, driver asserted
+xdriver store 0 trip enable biasok gate awake driver
+xswitch switchstore 0 gate load switch
+cawake awake 0 3f
+vinputs inputsource 0 pwl(0 0 1u {vstore})
+rtrip inputsource trip 10k
+renable inputsource enable 10k
+rbiasok inputsource biasok 10k
+
+* electrode and sink, about 1 mA in all
+cload load 0 300n
+rload load 0 1k
+isink load 0 100u
+
+.save v(store) v(load) i(vmeter)
+.tran 1u 200u
+
+.control
+run
+let across = v(store) - v(load)
+meas tran drop avg across from=150u to=200u
+meas tran current avg i(vmeter) from=150u to=200u
+let ron_ohm = drop / current
+let load_ma = current * 1e3
+echo "ron_ohm = $&ron_ohm"
+echo "load_ma = $&load_ma"
+.endc
+.end
