@@ -2,6 +2,7 @@
 .include cells/sourcewake.spice
 .include benches/fixtures.spice
 .param iph=500n cstore=10u
+.csparam iph={iph}
 
 * ---------------------------------------------------------------- own draw
 * A second macro held at 1.2 V, below the clamp's onset, gives the macro's
@@ -21,15 +22,42 @@ xdut     vm 0 load en trim3 trim2 trim1 trim0 sourcewake
 xpins    vm 0 en trim3 trim2 trim1 trim0 pins enable=0 code=8
 xload    load 0 electrode
 
-.csparam iph={iph}
+* A current-fed store has no unique operating point for the solver, so a
+* source behind a huge inductor holds it; the control block moves that source
+* until it carries no current, and it is open at every analysed frequency.
+vhold    holdsource 0 1.22
+lhold    holdsource vs 1e12
+
 .option reltol=1e-4 abstol=1e-14
 .control
 op
 let draw = -i(vcopy)
 let feed = draw + iph
-alter @ifeed[dc] = $&feed
-op
-let vclamp = v(vm)
+let draw_na = draw*1e9
+set drawtext = "$&draw_na"
+set feedtext = "$&feed"
+alter @ifeed[dc] = $feedtext
+let low = 1.0
+let high = 1.4
+repeat 24
+  let middle = (low + high)/2
+  set middletext = "$&middle"
+  alter vhold dc = $middletext
+  op
+  if i(vhold) < 0
+    let high = middle
+  else
+    let low = middle
+  end
+  set lowtext = "$&low"
+  set hightext = "$&high"
+  destroy all
+  let low = $lowtext
+  let high = $hightext
+end
+let vclamp = (low + high)/2
+set clamptext = "$&vclamp"
+alter vhold dc = $clamptext
 ac dec 40 1m 10meg
 let loop = -v(vs)/v(vm)
 let gain = abs(loop)
@@ -37,9 +65,8 @@ let phase = cph(loop)*180/pi
 meas ac fcross when gain=1 fall=1
 meas ac phase_cross find phase at=$&fcross
 let margin = 180 + phase_cross
-let draw_na = draw*1e9
-echo "draw_na = $&draw_na"
-echo "vclamp_v = $&vclamp"
+echo "draw_na = $drawtext"
+echo "vclamp_v = $clamptext"
 echo "ugf_hz = $&fcross"
 echo "pm_deg = $&margin"
 .endc

@@ -75,3 +75,20 @@ def write_cell(cell, description, ports, devices, loads):
             lines.append('C {lab_pin.sym} %d %d 0 1 {name=l%d lab=%s}' % (x + dx, y + dy, label, net))
     with open('cells/%s.sch' % cell, 'w') as sheet:
         sheet.write('\n'.join(lines) + '\n')
+
+
+def local_loads(ports, devices, loads, value, first_index):
+    """Wire loads for every inner net that has none yet, named from first_index.
+
+    Series stacks leave nets between devices with no capacitance of their own,
+    and ngspice's step control fails on such nets when a loop snaps.
+    """
+    port_names = {name for name, _ in ports}
+    loaded = {plus for _, _, plus, _, _ in loads}
+    nets = []
+    for device in devices:
+        for net in device[5]:
+            if net not in port_names and net not in loaded and net not in nets:
+                nets.append(net)
+    return [('C%d' % (first_index + index), value, net, 'VSS', 'local wire')
+            for index, net in enumerate(nets)]

@@ -8,7 +8,7 @@ import sys
 sys.dont_write_bytecode = True
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, here)
-from device_sheet import write_cell
+from device_sheet import local_loads, write_cell
 
 with open(os.path.join(here, 'vref.json')) as sheet:
     size = json.load(sheet)
@@ -79,5 +79,7 @@ loads = [
     ('C8', '3f', 'trimtop', G, 'wire'),
     ('C9', '1f', 'fixedtop', G, 'wire'),
 ]
+
+loads += local_loads(ports, devices, loads, '5f', len(loads) + 1)
 
 write_cell('vref', 'threshold-difference reference with 4-bit trim', ports, devices, loads)

@@ -1,0 +1,136 @@
+# sourcewake
+
+sourcewake is a hard power-gating macro in IHP SG13G2 for a light-harvesting chip. It runs from the
+storage node that four series on-chip photodiodes charge, holds an electrode load off while the store
+charges, connects it through an LV PMOS switch when the storage reaches 1.10 V, and opens it again
+200 mV lower. Every block runs on nanoamps, and the storage node is its only supply.
+
+The wake threshold is a ratio. A divider of four identical diode-connected PMOS, each in its own well
+tied to its source, gives HALF = VSTORE/2 by symmetry, and a hysteretic comparator holds HALF against one
+trimmed MOS reference. A shunt clamp keyed to the untrimmed reference core caps the storage above
+1.22 V. The wake path is interlocked: the driver pulls the switch gate low only for TRIP, EN and
+BIAS_OK together, and with nothing biased the gate follows storage by leakage ratio.
+
+```
+ VSTORE ─┬───────────┬───────────┬───────────┬──────────────┐
+         │           │           │           │              │
+     ┌───┴───┐   ┌───┴───┐   ┌───┴─────┐ ┌───┴──────────┐ ┌─┴──────┐
+     │ ibias ├──►│ vref  │   │ divider │ │ clamp        │ │ switch ├── VLOAD
+     └─┬───┬─┘   └─┬─▲───┘   └───┬─────┘ │ senses HALF  │ └─▲──────┘
+       │   │   VREF│ └ TRIM[3:0] │ HALF  │ against VREF0│   │ GATE
+       │   │ bias ┌▼─────────────▼┐      └──────────────┘   │
+       │   └─────►│  comparator   │                         │
+       │          └─┬─────────▲───┘                         │
+       │        TRIP│         │AWAKE                        │
+       │          ┌─▼─────────┴───┐                         │
+       └─BIAS_OK─►│    driver     ├─────────────────────────┘
+                  └───────▲───────┘
+                          EN
+```
+
+This is the first transistor cut. It is not signed off, and several rows are still open (section 2).
+
+## 1 Commands
+
+The two commands below are the entry points. Both build the seven xschem cells into netlists first.
+
+| Command | What it does |
+|---|---|
+| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store charged at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count. |
+| `make test` | The Tcl tests of the measurement code, then `signoff run signoff/sourcewake.toml`. |
+
+`make bench-NAME` runs one bench at the typical corner, `make benches` runs every bench, and
+`make records` runs the longer sweeps (kpar, the product ramp at 70 C, the clamp at trim codes 0 and 15,
+the quiescent draw at 70 C) into build/records/. CI calls `.ci/run`, which installs what it needs and
+runs `make test`.
+
+The project needs `signoff` 1.6 on the PATH, ngspice 45, xschem 3.4, tclsh 8.6 with tcltest, Python 3
+for the schematic generators, and the IHP SG13G2 kit under $PDK_ROOT. `signoff` is the project's
+sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the list in signoff/pending, which CI prints.
+
+## 2 Results
+
+The table below holds every locked row of the specification with its limit and its worst figure. All
+figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
+written yet), from the run `signoff run signoff/sourcewake.toml` of 2026-12-23 on this tree. "No figure"
+means that the simulation stopped before the figure could be measured; the reason stands in
+signoff/pending.
+
+| Row | Limit | Worst figure | Where | View |
+|---|---|---|---|---|
+| quiescent | at most 20 nA | 6.01 nA | tt, 27 C | schematic |
+| quiescent_hot (stretch) | at most 60 nA | 55.6 nA | ff, 70 C | schematic |
+| wake_untrimmed | 0.99 to 1.21 V | no figure | all corners, 12 samples | schematic |
+| release_untrimmed | 150 to 250 mV | no figure | all corners, 12 samples | schematic |
+| wake_trimmed | 1.07 to 1.13 V | no figure | all corners, 8 samples, 0 and 70 C | schematic |
+| release_trimmed | 150 to 250 mV | no figure | all corners, 8 samples, 0 and 70 C | schematic |
+| cold_start_wake | 0.99 to 1.21 V | no figure | tt, ss at 0, 27, 70 C, 50 nA | schematic |
+| cold_start_off | at least 90% | no figure | tt, ss at 0, 27, 70 C, 50 nA | schematic |
+| cold_start_wake_fast | 0.99 to 1.21 V | no figure | ff at 0, 27, 70 C, 200 nA | schematic |
+| cold_start_off_fast | at least 90% | no figure | ff at 0, 27, 70 C, 200 nA | schematic |
+| function_typical | at least 1 cycle | no figure | tt, 50 nA | schematic |
+| function | at least 1 cycle | no figure | all corners, 500 nA | schematic |
+| clamp | at most 1.32 V | no figure | all corners | schematic |
+| clamp_stability | at least 45 deg | no figure | all corners, 500 pF and 10 uF, 50 and 500 nA | schematic |
+| startup | at most 0.74 V | 0.553 V | ff, 0.2 V/s | schematic |
+| wake_delay | at most 100 us | no figure | all corners | schematic (extracted row) |
+| switch_ron | at most 50 Ohm | 39.8 Ohm | ss, 0 C | schematic (extracted row) |
+| model_agreement | at most 10 mV | not built | tt, ss | model |
+
+The block benches, which set no row, give the following figures at the typical corner and 27 C. Each was
+run with `signoff sim signoff/sourcewake.toml BENCH --corner tt` on the cell as committed.
+
+| Block | Figure | Value | Bench |
+|---|---|---|---|
+| pvcell | open-circuit voltage at 500 nA | 0.500 V | pvcell |
+| pvcell | stack current at 1.10 V and 1.21 V, 50 nA, 70 C | 31.7 nA and 19.3 nA | pvcell |
+| ibias | unit current, draw | 1.05 nA, 1.19 nA | ibias_current |
+| vref | VREF0, VREF at code 8, mean trim step | 552.5 mV, 550.3 mV, 7.40 mV | vref_code |
+| divider | HALF error at 1.1 V, draw, 40 mV step on HALF | -0.001 mV, 0.25 nA, 20.00 mV | divider_step |
+| comparator | trip offset, hysteresis at HALF, draw, delay at 10 mV | 2.0 mV, 98.1 mV, 1.73 nA, 40.4 us | comparator_trip |
+| clamp | onset, level at 500 nA, draw | 1.2215 V, 1.2339 V, 1.29 nA | clamp_dc |
+| clamp | phase margin, 500 pF at 500 nA | 62.6 deg | clamp_loop |
+| driver | GATE fall 90% to 10% into the switch | 3 ns | driver_edge |
+
+## 3 Bench times
+
+The first full run on 8 cores took 512 s of wall time for all rows (run of 2026-12-23 on this tree).
+Most whole-circuit runs stopped early, so the times below are times to the stop, not the cost of a
+finished run; every bench has a `minutes` bound in the configuration.
+
+| Bench | Runs | Longest run (s) | Plan budget (s) |
+|---|---|---|---|
+| iq | 2 | 10 | 20 |
+| ramp | 36 | 11 | 30 |
+| trim | 48 | 1 | 90 |
+| coldstart | 9 | 6 | 30 |
+| cycle | 4 | 2 | 300 |
+| clamp | 3 | 2 | 30 |
+| clampstab | 12 | 180 (time-out) | 10 |
+| startup | 6 | 3 | 20 |
+| delay | 3 | 63 | 30 |
+| ron | 1 | 1 | 5 |
+
+## 4 Notes
+
+sourcewake has no synthesised logic. The enable gate, the bias interlock and the trim switches are
+transistor parts of the driver and the reference, so the specification's logic items (a self-checking
+bench around the model, a reset test in Icarus, the OpenROAD flow and its slack, and a planted logic
+fault) have nothing to judge.
+
+The kit's MOS wrappers compute junction areas and perimeters from w, l and ng when none are given, so
+the schematics leave them to the kit. The schematics of all cells but the divider are written by the
+Python generators in cells/generate/ (`python3 cells/generate/NAME.py` from the project root), and
+each says so in its title text.
+
+## 5 Project layout
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells and symbols, their generators, and the top level sourcewake.spice |
+| benches/ | ngspice decks, the trim search (trim.tcl) and the bench fixtures (fixtures.spice) |
+| scripts/ | Tcl measurement code (wake and release edges, trim code choice) |
+| tests/ | Tcl tests, cases/ (the project's own inputs), faults/ (deliberate test bugs as patches) |
+| signoff/ | sourcewake.toml, the locked limits copy, pending |
+| doc/ | datasheet, design review table, design failure notes |

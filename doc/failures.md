@@ -1,0 +1,53 @@
+# sourcewake design failures
+
+Each entry gives a failure met while building the first transistor cut, its cause, and the fix or its
+present state. Figures name the bench that showed them; all are on the schematic.
+
+## 1 Current reference (ibias)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The core sat in a leakage state and the start-up took that state for a running core. | A long LV NMOS has almost no threshold at nanoamps (Vgs of 0.02 to 0.08 V at 0.25 nA in 1 um/10 um) and leaks 0.09 nA (tt, 27 C) to 1.35 nA (ff, 70 C) per unit at Vgs = 0. | HV NMOS for the weak-inversion pair; LV NMOS only where it is fully on. |
+| A PMOS self-cascode beta multiplier had no nanoamp operating point and ran away to hundreds of nA. | With the resistor device sharing the diode's gate, the stack is one composite transistor with a fixed current ratio. | An Oguey-type core: the HV pair's PTAT drop sits across a self-cascode with its own gate. |
+| No start-up at ss, 0 C. | Injecting only into the pair diode let the pair's source rise, because the self-cascode gate had no current. | A second injector leg into the self-cascode gate. |
+| The startup row read 0.96 V at ff, 70 C (limit 0.74 V). | The bench hung 12 PMOS units with low drains on PBIAS; their gate tunnelling grows with storage and pulled the quarter-unit diode. The macro has far fewer PBIAS loads. | Bench loads set to what the macro really hangs on each line; the row reads 0.553 V at worst (startup bench, ff, 0.2 V/s). |
+| The start-up path still pulls current while the core runs at ff, 70 C. | The sense node sits about 7 mV below storage there, so the injector is not fully off. | Open. Removing the injector broke the ss start; a sense pull-down that does not rely on leakage against leakage is needed. |
+
+## 2 Reference (vref)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A diode-connected level shifter lost the temperature compensation when hot. | Vds = Vgs falls to about 0 V at 70 C, so the device leaves saturation. | A saturated follower with a wide negative-Vgs LV cascode on the same gate. |
+| Trim step error of 2.9 mV at tt and up to 10 mV over corners (vref_code bench; aim 1.5 mV). | Sixteen followers of geometric width leave the logarithmic law in moderate inversion. | Open; a linear ratio ladder is the planned fix. |
+| VREF moves 2.6 mV (tt) and 10 mV (ff) between 0.9 and 1.32 V of storage (vref_supply bench; aim 1 mV). | Not confirmed; the shared trim cascode and the switch tree's leakage are suspected. | Open. |
+
+## 3 Divider and comparator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The comparator drew 2.47 nA against a 2 nA target. | LV NMOS off-current at Vgs = 0 is about 0.1 nA per 0.5 um device at 27 C, close to a bias unit. | Thick-oxide NMOS for the AWAKE inverter, the feedback switch and the TRIP pull-down. |
+| Bias copies ran 25% above the unit. | A copy with large Vds carries more than the diode unit. | Three units in series for the second-stage load; one unit for the tail. |
+| Nineteen long copies for the 100 mV trip shift gave 118 mV at ff, 70 C and loaded the mirror. | Too many parallel devices on the mirror node. | One short device (12.4 um/2 um), 98 mV at tt. |
+| TRIP rose at ss, 0 C with 0.30 to 0.34 V of storage. | The thick-oxide pull-down cannot turn on there while a thin-oxide pull-up can. | Thick-oxide pull-up as well; TRIP now stays at or below 0.078 V from 0.3 V up. |
+| The divider step gave 18.9 mV for a 40 mV storage step. | HALF carries about 49 fF of comparator input, not the 20 fF first assumed. | The upper balancing capacitor grew from 10 x 10 um to 10 x 14.3 um; the step is now 20.00 mV at tt. |
+| HALF is 1.73 mV off at 0.5 V of storage at ss, 0 C (aim 1 mV). | The stack carries only femtoamps there, so a 1% capacitor mismatch decays over seconds. | Open. |
+
+## 4 Driver, switch and clamp
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A 10 mA load read 1.1 kOhm in the ron bench. | At 0.9 V and ss the switch saturates below 10 mA. | The ron bench draws about 1 mA (the electrode's 1 kOhm and a 100 uA sink). |
+| The driver's Schmitt stage passed 45 nA as it snapped. | Its feedback devices were at full gate drive at the snap. | A diode-connected HV device in series with each feedback device, about 3 nA. |
+| The clamp drew 3 nA below onset. | An LV NMOS shunt leaks nanoamps at zero gate voltage. | HV mirror and shunt, 0.58 nA. |
+| The clamp onset sat at 1.20 V with a 1:5 pair. | The slope factor is about 1.2, so the pair gave about 50 mV. | A 1:7 pair, onset 1.222 V at tt. |
+| The clamp snapped from 3 nA to 8 uA and latched below onset at 70 C. | Its adaptive tail, taken from the shunt current, is positive feedback. | Adaptive tail removed; a thick-oxide channel resistor under the drive device makes the shunt nearly linear. |
+| The clamp loop had 17 to 35 degrees of margin with 500 pF at 500 nA. | The exponential shunt's transconductance put the crossover above the amplifier's output pole. | The same channel resistor; at least 62 degrees on the clamp_loop bench at tt, ss and ff. |
+| During a cold start the switch was on at 0.18 V of storage and the store stalled there for 3 ms (coldstart bench, 200 nA). | With nothing biased, the HV stages of the driver are off and its last buffer's input floated low, so AWAKE sat at storage and GATE at VSS. | An LV PMOS on the buffer node, gated by BIAS_OK, holds the switch off until the bias runs. |
+
+## 5 Whole circuit
+
+| Failure | Cause | Fix |
+|---|---|---|
+| ngspice stopped with 'Timestep too small' at nanoamp events. | The default abstol of 1 pA is coarse beside nanoamp branch currents. | abstol = 1e-14 in every bench and in the configuration. |
+| The ramp, coldstart and clamp benches still stop with 'Timestep too small' near the bias start-up and at the wake. | On a fast pre-charge the bias starts late, so VREF and VREF0 lie below HALF, the comparator drives TRIP high and its latch regenerates on nodes with almost no capacitance when the bias arrives. The same regeneration meets the electrode's inrush at the wake. | Open. Wire loads on every internal node of the comparator and the driver were added; the comparator's output must also be held low until its bias and VREF are valid. |
+| The whole macro's operating point for the clamp loop does not converge (clampstab bench). | A current-fed store with latches and nanoamp nodes has no operating point that gmin or source stepping can reach. | Open; the block-level clamp_loop bench stands in. |
