@@ -88,7 +88,7 @@ run with `signoff sim signoff/sourcewake.toml BENCH --corner tt` on the cell as 
 | ibias | unit current, draw | 1.05 nA, 1.19 nA | ibias_current |
 | vref | VREF0, VREF at code 8, mean trim step | 552.5 mV, 550.3 mV, 7.40 mV | vref_code |
 | divider | HALF error at 1.1 V, draw, 40 mV step on HALF | -0.001 mV, 0.25 nA, 20.00 mV | divider_step |
-| comparator | trip offset, hysteresis at HALF, draw, delay at 10 mV | 2.0 mV, 98.1 mV, 1.73 nA, 40.4 us | comparator_trip |
+| comparator | trip offset, hysteresis at HALF, draw, delay at 10 mV | 2.73 mV, 99.1 mV, 1.81 nA, 70.6 us | comparator_trip |
 | clamp | onset, level at 500 nA, draw | 1.2215 V, 1.2339 V, 1.29 nA | clamp_dc |
 | clamp | phase margin, 500 pF at 500 nA | 62.6 deg | clamp_loop |
 | driver | GATE fall 90% to 10% into the switch | 3 ns | driver_edge |

@@ -44,7 +44,7 @@ The macro contains seven leaf cells, wired by cells/sourcewake.spice.
 | ibias | Oguey-type self-biased reference, about 1 nA a unit, DC start-up, BIAS_OK | 1.19 nA |
 | vref | HV minus LV threshold reference at 0.55 V with a 16-step follower trim | 0.93 nA |
 | divider | four diode-connected PMOS in their own wells, balanced by MIM capacitors | 0.25 nA |
-| comparator | NMOS pair with mirror load, bias-limited regeneration, 100 mV trip shift while AWAKE | 1.73 nA |
+| comparator | NMOS pair with mirror load, bias-limited regeneration, 100 mV trip shift while AWAKE, arming latch | 1.81 nA |
 | clamp | 1:7 pair onset at VREF0 + 60 mV, linearised HV shunt | 1.29 nA |
 | driver | HV NAND and Schmitt stages at nanoamps, LV last stage, BIAS_OK hold on the switch | 0.15 nA |
 | switch | LV PMOS, 190 um / 0.3 um in 40 fingers | 1.09 nA leakage |

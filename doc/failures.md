@@ -30,6 +30,9 @@ present state. Figures name the bench that showed them; all are on the schematic
 | Nineteen long copies for the 100 mV trip shift gave 118 mV at ff, 70 C and loaded the mirror. | Too many parallel devices on the mirror node. | One short device (12.4 um/2 um), 98 mV at tt. |
 | TRIP rose at ss, 0 C with 0.30 to 0.34 V of storage. | The thick-oxide pull-down cannot turn on there while a thin-oxide pull-up can. | Thick-oxide pull-up as well; TRIP now stays at or below 0.078 V from 0.3 V up. |
 | The divider step gave 18.9 mV for a 40 mV storage step. | HALF carries about 49 fF of comparator input, not the 20 fF first assumed. | The upper balancing capacitor grew from 10 x 10 um to 10 x 14.3 um; the step is now 20.00 mV at tt. |
+| After a fast pre-charge the macro woke at 0.9 V of storage (ramp bench, typical corner). | VREF takes about 1.5 ms after the bias arrives to pass HALF, so the comparator rightly reported HALF above VREF. | An arming latch holds TRIP low until the comparator has once decided HALF below VREF with one unit of bias flowing; its start state is set by two MIM capacitors. The ramp then wakes at 1.0837 V with 178.75 mV of hysteresis. |
+| The first arming latch armed itself during power-up and disarmed at the wake at ff. | Thin-oxide NMOS leakage beat the capacitive start state and the half-unit pull-up. | Thick-oxide devices for every part of the latch that must stay off. |
+| The run stopped at the arming instant. | DECIDE, with 1 fF, rose almost at once as VREF crossed HALF. | A 13 fF MIM on DECIDE; it raises the delay at 10 mV overdrive from 40 us to 70.6 us (comparator_trip bench). |
 | HALF is 1.73 mV off at 0.5 V of storage at ss, 0 C (aim 1 mV). | The stack carries only femtoamps there, so a 1% capacitor mismatch decays over seconds. | Open. |
 
 ## 4 Driver, switch and clamp
