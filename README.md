@@ -53,16 +53,17 @@ everything that failed is on the list in signoff/pending, which CI prints.
 
 The table below holds every locked row of the specification with its limit and its worst figure. All
 figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
-written yet), from the run `signoff run signoff/sourcewake.toml` of 2026-12-23 on this tree. "No figure"
+written yet), from the run of `.ci/run` on a clean clone of commit e243194 on 2026-12-23. "No figure"
 means that the simulation stopped before the figure could be measured; the reason stands in
-signoff/pending.
+signoff/pending. Many whole-circuit runs still stop with 'Timestep too small' (doc/failures.md,
+section 5), so a figure given for a row with no pass covers only the runs that finished.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
 | quiescent | at most 20 nA | 6.01 nA | tt, 27 C | schematic |
 | quiescent_hot (stretch) | at most 60 nA | 55.6 nA | ff, 70 C | schematic |
-| wake_untrimmed | 0.99 to 1.21 V | no figure | all corners, 12 samples | schematic |
-| release_untrimmed | 150 to 250 mV | no figure | all corners, 12 samples | schematic |
+| wake_untrimmed | 0.99 to 1.21 V | 1.062 to 1.105 V in 17 of 36 runs | tt, ff samples; no ss run finished | schematic |
+| release_untrimmed | 150 to 250 mV | 202.2 to 243.1 mV in 4 of 36 runs | tt, ff samples | schematic |
 | wake_trimmed | 1.07 to 1.13 V | no figure | all corners, 8 samples, 0 and 70 C | schematic |
 | release_trimmed | 150 to 250 mV | no figure | all corners, 8 samples, 0 and 70 C | schematic |
 | cold_start_wake | 0.99 to 1.21 V | no figure | tt, ss at 0, 27, 70 C, 50 nA | schematic |
@@ -95,20 +96,21 @@ run with `signoff sim signoff/sourcewake.toml BENCH --corner tt` on the cell as 
 
 ## 3 Bench times
 
-The first full run on 8 cores took 512 s of wall time for all rows (run of 2026-12-23 on this tree).
-Most whole-circuit runs stopped early, so the times below are times to the stop, not the cost of a
-finished run; every bench has a `minutes` bound in the configuration.
+The clean-clone run of `.ci/run` at commit e243194 took 661 s of wall time on 8 cores, of which the
+rows took 589 s and the planted fault 72 s. Most whole-circuit runs stopped early or ran into their
+time-out, so the times below are times to the stop, not the cost of a finished run. Every bench has a
+`minutes` bound in the configuration.
 
 | Bench | Runs | Longest run (s) | Plan budget (s) |
 |---|---|---|---|
-| iq | 2 | 10 | 20 |
-| ramp | 36 | 11 | 30 |
+| iq | 2 | 11 | 20 |
+| ramp | 36 | 13 | 30 |
 | trim | 48 | 1 | 90 |
-| coldstart | 9 | 6 | 30 |
+| coldstart | 9 | 300 (time-out) | 30 |
 | cycle | 4 | 2 | 300 |
 | clamp | 3 | 2 | 30 |
 | clampstab | 12 | 180 (time-out) | 10 |
-| startup | 6 | 3 | 20 |
+| startup | 6 | 93 | 20 |
 | delay | 3 | 63 | 30 |
 | ron | 1 | 1 | 5 |
 
