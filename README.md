@@ -60,8 +60,8 @@ section 5), so a figure given for a row with no pass covers only the runs that f
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| quiescent | at most 20 nA | 6.01 nA | tt, 27 C | schematic |
-| quiescent_hot (stretch) | at most 60 nA | 55.6 nA | ff, 70 C | schematic |
+| quiescent | at most 20 nA | 6.02 nA | tt, 27 C | schematic |
+| quiescent_hot (stretch) | at most 60 nA | 55.8 nA | ff, 70 C | schematic |
 | wake_untrimmed | 0.99 to 1.21 V | 1.062 to 1.105 V in 17 of 36 runs | tt, ff samples; no ss run finished | schematic |
 | release_untrimmed | 150 to 250 mV | 202.2 to 243.1 mV in 4 of 36 runs | tt, ff samples | schematic |
 | wake_trimmed | 1.07 to 1.13 V | no figure | all corners, 8 samples, 0 and 70 C | schematic |
@@ -74,7 +74,7 @@ section 5), so a figure given for a row with no pass covers only the runs that f
 | function | at least 1 cycle | no figure | all corners, 500 nA | schematic |
 | clamp | at most 1.32 V | no figure | all corners | schematic |
 | clamp_stability | at least 45 deg | no figure | all corners, 500 pF and 10 uF, 50 and 500 nA | schematic |
-| startup | at most 0.74 V | 0.553 V | ff, 0.2 V/s | schematic |
+| startup | at most 0.74 V | 0.556 V | ff, 0.2 V/s | schematic |
 | wake_delay | at most 100 us | no figure | all corners | schematic (extracted row) |
 | switch_ron | at most 50 Ohm | 39.8 Ohm | ss, 0 C | schematic (extracted row) |
 | model_agreement | at most 10 mV | not built | tt, ss | model |

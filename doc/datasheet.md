@@ -51,7 +51,7 @@ The macro contains seven leaf cells, wired by cells/sourcewake.spice.
 
 The block draws are from the block benches at the typical corner (ibias_current, vref_code,
 divider_step, comparator_trip, clamp_dc, driver_edge), each run with
-`signoff sim signoff/sourcewake.toml BENCH --corner tt`. The whole macro draws 6.01 nA at 1.2 V with
+`signoff sim signoff/sourcewake.toml BENCH --corner tt`. The whole macro draws 6.02 nA at 1.2 V with
 EN low (iq bench, row quiescent).
 
 ## 5 Operation

@@ -10,7 +10,7 @@ present state. Figures name the bench that showed them; all are on the schematic
 | The core sat in a leakage state and the start-up took that state for a running core. | A long LV NMOS has almost no threshold at nanoamps (Vgs of 0.02 to 0.08 V at 0.25 nA in 1 um/10 um) and leaks 0.09 nA (tt, 27 C) to 1.35 nA (ff, 70 C) per unit at Vgs = 0. | HV NMOS for the weak-inversion pair; LV NMOS only where it is fully on. |
 | A PMOS self-cascode beta multiplier had no nanoamp operating point and ran away to hundreds of nA. | With the resistor device sharing the diode's gate, the stack is one composite transistor with a fixed current ratio. | An Oguey-type core: the HV pair's PTAT drop sits across a self-cascode with its own gate. |
 | No start-up at ss, 0 C. | Injecting only into the pair diode let the pair's source rise, because the self-cascode gate had no current. | A second injector leg into the self-cascode gate. |
-| The startup row read 0.96 V at ff, 70 C (limit 0.74 V). | The bench hung 12 PMOS units with low drains on PBIAS; their gate tunnelling grows with storage and pulled the quarter-unit diode. The macro has far fewer PBIAS loads. | Bench loads set to what the macro really hangs on each line; the row reads 0.553 V at worst (startup bench, ff, 0.2 V/s). |
+| The startup row read 0.96 V at ff, 70 C (limit 0.74 V). | The bench hung 12 PMOS units with low drains on PBIAS; their gate tunnelling grows with storage and pulled the quarter-unit diode. The macro has far fewer PBIAS loads. | Bench loads set to what the macro really hangs on each line; the row reads 0.556 V at worst (startup bench, ff, 0.2 V/s). |
 | The start-up path still pulls current while the core runs at ff, 70 C. | The sense node sits about 7 mV below storage there, so the injector is not fully off. | Open. Removing the injector broke the ss start; a sense pull-down that does not rely on leakage against leakage is needed. |
 
 ## 2 Reference (vref)
