@@ -53,4 +53,6 @@ present state. Figures name the bench that showed them; all are on the schematic
 |---|---|---|
 | ngspice stopped with 'Timestep too small' at nanoamp events. | The default abstol of 1 pA is coarse beside nanoamp branch currents. | abstol = 1e-14 in every bench and in the configuration. |
 | The ramp, coldstart and clamp benches still stop with 'Timestep too small' near the bias start-up and at the wake. | On a fast pre-charge the bias starts late, so VREF and VREF0 lie below HALF, the comparator drives TRIP high and its latch regenerates on nodes with almost no capacitance when the bias arrives. The same regeneration meets the electrode's inrush at the wake. | Open. Wire loads on every internal node of the comparator and the driver were added; the comparator's output must also be held low until its bias and VREF are valid. |
+| With the start-up injector left open (the planted fault), the startup bench at 0.2 V/s stopped with 'Timestep too small' when the core started from leakage, so the fault gave no figure. | A maximum step of 10 ms let ngspice step across the core's snap. | The bench's maximum step is now 0.25 ms at 0.2 V/s; the faulted core starts at 0.593 V at ff, 0.2 V/s, and does not start by 1.2 V at ss, 20 V/s, which fails the row. |
+| The trim search stopped on its first ramp with 'too few nodes'. | The command bench listed only vref as its cell, so the netlist it was given held no other block. | The bench lists all seven cells. |
 | The whole macro's operating point for the clamp loop does not converge (clampstab bench). | A current-fed store with latches and nanoamp nodes has no operating point that gmin or source stepping can reach. | Open; the block-level clamp_loop bench stands in. |
