@@ -53,7 +53,8 @@ everything that failed is on the list in signoff/pending, which CI prints.
 
 The table below holds every locked row of the specification with its limit and its worst figure. All
 figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
-written yet), from the run of `.ci/run` on a clean clone of commit e243194 on 2026-12-23. "No figure"
+written yet), from the run of `.ci/run` on a clean clone of commit e243194 on 2026-12-23 (the trim rows from the run
+of commit c44b57d, after the trim search was given every cell). "No figure"
 means that the simulation stopped before the figure could be measured; the reason stands in
 signoff/pending. Many whole-circuit runs still stop with 'Timestep too small' (doc/failures.md,
 section 5), so a figure given for a row with no pass covers only the runs that finished.
@@ -64,8 +65,8 @@ section 5), so a figure given for a row with no pass covers only the runs that f
 | quiescent_hot (stretch) | at most 60 nA | 55.8 nA | ff, 70 C | schematic |
 | wake_untrimmed | 0.99 to 1.21 V | 1.062 to 1.105 V in 17 of 36 runs | tt, ff samples; no ss run finished | schematic |
 | release_untrimmed | 150 to 250 mV | 202.2 to 243.1 mV in 4 of 36 runs | tt, ff samples | schematic |
-| wake_trimmed | 1.07 to 1.13 V | no figure | all corners, 8 samples, 0 and 70 C | schematic |
-| release_trimmed | 150 to 250 mV | no figure | all corners, 8 samples, 0 and 70 C | schematic |
+| wake_trimmed | 1.07 to 1.13 V | 1.0884 and 1.1140 V in 2 of 48 runs | ss at 0 and 70 C | schematic |
+| release_trimmed | 150 to 250 mV | -2.4 mV (chatter) and 239.4 mV in 2 of 48 runs | ss at 0 and 70 C | schematic |
 | cold_start_wake | 0.99 to 1.21 V | no figure | tt, ss at 0, 27, 70 C, 50 nA | schematic |
 | cold_start_off | at least 90% | no figure | tt, ss at 0, 27, 70 C, 50 nA | schematic |
 | cold_start_wake_fast | 0.99 to 1.21 V | no figure | ff at 0, 27, 70 C, 200 nA | schematic |
