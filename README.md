@@ -80,8 +80,11 @@ section 5), so a figure given for a row with no pass covers only the runs that f
 | switch_ron | at most 50 Ohm | 39.8 Ohm | ss, 0 C | schematic (extracted row) |
 | model_agreement | at most 10 mV | not built | tt, ss | model |
 
-The block benches, which set no row, give the following figures at the typical corner and 27 C. Each was
-run with `signoff sim signoff/sourcewake.toml BENCH --corner tt` on the cell as committed.
+The block benches, which set no row, give the following figures at the typical corner and 27 C. They come
+from `signoff sim` runs of these benches (`--corner tt`) made while each cell was designed, through work
+configurations that list the same cells. Three later changes were not rerun on their blocks' other
+benches: the wire loads on every vref net, the driver's BIAS_OK hold on its buffer node, and the
+comparator's arming latch (the comparator row below is from the run after the latch was added).
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|

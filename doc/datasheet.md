@@ -50,8 +50,8 @@ The macro contains seven leaf cells, wired by cells/sourcewake.spice.
 | switch | LV PMOS, 190 um / 0.3 um in 40 fingers | 1.09 nA leakage |
 
 The block draws are from the block benches at the typical corner (ibias_current, vref_code,
-divider_step, comparator_trip, clamp_dc, driver_edge), each run with
-`signoff sim signoff/sourcewake.toml BENCH --corner tt`. The whole macro draws 6.02 nA at 1.2 V with
+divider_step, comparator_trip, clamp_dc, driver_edge), run with `signoff sim` while each cell was
+designed. The vref wire loads and the driver's BIAS_OK hold were added after those runs. The whole macro draws 6.02 nA at 1.2 V with
 EN low (iq bench, row quiescent).
 
 ## 5 Operation
