@@ -50,12 +50,18 @@ add('lvp', '1u', '10u', ('sense', 'PBIAS', V, V), 'core-running sense')
 series('lvn', 'sense', G, G, 4, 'sleak', 'leakage pull-down, gate off')
 add('lvp', '1u', '10u', ('kick', 'sense', V, V), 'injector while the core is off')
 add('lvp', '1u', '10u', ('gate', 'sense', 'kick', V), 'into the pair diode')
-add('lvp', '1u', '10u', ('scm', 'sense', 'kick', V), 'into the self-cascode')
+add('lvp', '1u', '160u', ('scm', 'sense', 'kick', V), 'into the self-cascode, long so its release barely moves the core')
 
-# BIAS_OK
-add('hvp', '1u', '10u', ('okhead', G, V, V), 'holds BIAS_OK low below about 0.6 V')
-add('lvp', '1u', '10u', ('BIAS_OK', 'PBIAS', 'okhead', V), 'one unit, limits through-current')
-series('lvn', 'BIAS_OK', G, 'NBIAS', 8, 'okfoot', 'an eighth of I_unit')
+# BIAS_OK detector, a current comparison on the okdetect capacitor
+add('lvp', '1u', '10u', ('okhead', 'PBIAS', V, V), 'one unit, source on storage keeps its gate charge off PBIAS')
+add('hvp', '1u', '10u', ('okdetect', G, 'okhead', V), 'holds BIAS_OK low below about 0.5 V, cascodes the edge')
+series('lvn', 'okdetect', G, 'NBIAS', 8, 'okfoot', 'an eighth of I_unit')
+
+# output inverters, thick oxide so a slow edge near 0.5 V passes picoamps
+add('hvp', '1u', '5u', ('oklow', 'okdetect', V, V), 'thick oxide, no bias line, picoamps when off')
+add('hvn', '1u', '5u', ('oklow', 'okdetect', G, G), 'thick oxide, no bias line, picoamps when off')
+add('hvp', '1u', '5u', ('BIAS_OK', 'oklow', V, V), 'thick oxide, drives the driver gate to storage')
+add('hvn', '1u', '5u', ('BIAS_OK', 'oklow', G, G), 'thick oxide, pulls BIAS_OK low while oklow is at storage')
 
 loads = [
     ('C1', '10f', 'PBIAS', G, 'bias line to the blocks'),
@@ -68,6 +74,29 @@ loads = [
     ('C8', '1f', 'sense', G, 'wire'),
     ('C9', '1f', 'okhead', G, 'wire'),
     ('C10', '1f', 'kick', G, 'wire'),
+    ('C11', '1f', 'okdetect', G, 'wire'),
+    ('C12', '1f', 'oklow', G, 'wire'),
+]
+
+# Switching nodes get MIM capacitors, and no stage has hysteresis. A node
+# that swings between two nanoamp currents on femtofarads, or a loop that
+# snaps, moves further in one long step than Newton can follow, and ngspice
+# then stops. At a 1 ms step 1 pF acts as 1 nS, so a 50 pA imbalance moves
+# sense or okdetect by 50 mV an iteration rather than by volts.
+edges = [
+    ('C13', '26e-6', '26e-6', 'sense', G, 'about 1 pF, slows the injector release'),
+    ('C14', '26e-6', '26e-6', 'okdetect', G, 'about 1 pF, BIAS_OK edge over milliseconds'),
+    ('C15', '8e-6', '8e-6', 'oklow', V, 'about 96 fF to storage, follows storage while unbiased'),
+    ('C16', '8e-6', '8e-6', 'BIAS_OK', G, 'about 96 fF, holds BIAS_OK low while unbiased'),
 ]
 
 write_cell('ibias', 'nanoamp current reference with start-up', ports, devices, loads)
+
+with open('cells/ibias.sch', 'a') as sheet:
+    for index, (name, width, length, plus, minus, note) in enumerate(edges):
+        x, y = -400 + 200 * index, 400
+        sheet.write('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}\n'
+                    % (x, y, name, width, length))
+        sheet.write('T {%s} %d %d 0 0 0.2 0.2 {}\n' % (note, x + 20, y + 40))
+        sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y - 30, 2 * index + 1, plus))
+        sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y + 30, 2 * index + 2, minus))
