@@ -34,7 +34,8 @@ eheldhalf heldhalf 0 held 0 0.5
 xheld held 0 heldhalf reference pbias nbias clamp
 
 .save v(store) i(vmeter) i(vheld)
-.tran 1m 10
+* one step per 10 ms photocurrent step, under 1 mV of storage
+.tran 1m 10 0 10m
 
 .control
 run

@@ -28,7 +28,7 @@ xload    load 0 electrode
 vhold    holdsource 0 1.22
 lhold    holdsource vs 1e12
 
-.option reltol=1e-4 abstol=1e-14
+.option reltol=1e-4
 .control
 op
 let draw = -i(vcopy)

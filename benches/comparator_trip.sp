@@ -3,9 +3,7 @@
 * comparator_trip.sp  trip points, draw, through-current and delay
 *------------------------------------------------------------------------------
 
-* Tight abstol and chgtol: with some mismatch draws the default tolerances
-* stop with a too-small timestep at the falling trip.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.option method=gear reltol=1e-4
 
 * ramp rate at HALF in V/s, 100 mV ramp time
 .param rate=20
@@ -45,7 +43,7 @@ xdut store 0 half vref awake pbias nbias trip comparator
 * driver input gate
 ctrip trip 0 3f
 
-.tran 1u {stop}
+.tran 1u {stop} 0 1u
 .save v(store) v(half) v(vref) v(trip) v(half_source) i(vstore)
 
 .control

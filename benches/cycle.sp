@@ -15,9 +15,10 @@ xdut    vs 0 load en trim3 trim2 trim1 trim0 sourcewake
 xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=8
 xload   load 0 electrode
 
-.option method=gear reltol=1e-4 abstol=1e-14
+.option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0
-.tran {1.2n/iph} {2.4u/iph}
+* 2 mV of storage a step on the 10 V/s pre-charge
+.tran {1.2n/iph} {2.4u/iph} 0 200u
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- cycles

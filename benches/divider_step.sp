@@ -15,7 +15,7 @@ xdut store 0 half divider
 * next stages: comparator input (49 fF at 0.54 V) and clamp gate
 cload half 0 60f
 
-.tran 1u 320m
+.tran 1u 320m 0 1u
 .save v(store) v(half) i(vstore)
 
 .control

@@ -30,7 +30,7 @@ vbiasok biasoksource 0 {vdd}
 rbiasok biasoksource biasok 10k
 
 .save v(store) v(gate) v(trip) i(vmeter) i(vgatemeter)
-.tran 1u 5m
+.tran 1u 5m 0 1u
 
 .control
 run

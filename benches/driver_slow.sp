@@ -28,7 +28,9 @@ vbiasok biasoksource 0 pwl(0 0 1m 0 11m {vslow})
 rbiasok biasoksource biasok 10k
 
 .save v(store) v(gate) v(awake) v(biasok) i(vmeter)
-.tran 1u 12m
+* The snap needs 1 us steps, 0.13 mV of BIAS_OK each. At 15 us (2 mV) the
+* through current reads 20% low and the snap charge 87% low.
+.tran 1u 12m 0 1u
 
 .control
 run

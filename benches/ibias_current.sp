@@ -36,7 +36,8 @@ xndiode nsource nsource vstore vstore sg13_lv_pmos w=1u l=10u ng=1
 cbias_ok bias_ok 0 2f
 
 .save v(vstore) v(bias_ok) i(vdraw) i(vpunit) i(vnunit)
-.tran 20u 300m
+* 2 mV of storage a step on the 20 V/s ramp
+.tran 20u 300m 0 100u
 
 .control
 run

@@ -14,8 +14,9 @@ xdut    vs 0 load en trim3 trim2 trim1 trim0 sourcewake
 xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=8
 xload   load 0 electrode
 
-.option method=gear reltol=1e-4 abstol=1e-14
-.tran 10u {3m + 1.0/slope}
+.option method=gear reltol=1e-4
+* 2 mV of storage a step on the 900 V/s quick charge, or on a faster ramp
+.tran 10u {3m + 1.0/slope} 0 {2m/max(900, slope)}
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- wake and release

@@ -24,7 +24,7 @@ rload load 0 1k
 isink load 0 100u
 
 .save v(store) v(load) i(vmeter)
-.tran 1u 200u
+.tran 1u 200u 0 1u
 
 .control
 run

@@ -33,7 +33,8 @@ xnunit nload nbias 0 0 sg13_lv_nmos w=1u l=10u ng=1
 cbias_ok bias_ok 0 2f
 
 .save v(vstore) v(bias_ok) i(vpunit)
-.tran {0.00005/ramp} {1.2/ramp+0.3}
+* 2 mV of storage a step on the ramp
+.tran {0.00005/ramp} {1.2/ramp+0.3} 0 {2m/ramp}
 
 .control
 run

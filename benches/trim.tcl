@@ -26,6 +26,7 @@ if {![regexp -line {^\.temp\s} $header]} {
 # ---------------------------------------------------------------- one ramp
 # Quick charge to 0.9 V, 2 ms to settle, then 20 V/s. A search ramp stops
 # at 1.3 V; a full ramp comes back down to 0.7 V for the release.
+# The 2 us maximum step holds storage to 2 mV a step on the 900 V/s charge.
 proc ramp {tag code temp full} {
     global workdir header root env
     set deck [file join $workdir $tag.sp]
@@ -43,10 +44,10 @@ proc ramp {tag code temp full} {
     puts $channel "xdut vs 0 load en trim3 trim2 trim1 trim0 sourcewake"
     puts $channel "xpins vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=$code"
     puts $channel "xload load 0 electrode"
-    puts $channel ".option method=gear reltol=1e-4 abstol=1e-14"
+    puts $channel ".option method=gear reltol=1e-4"
     puts $channel ".save v(vs) v(xdut.gate)"
     puts $channel ".control"
-    puts $channel "tran 10u $stop"
+    puts $channel "tran 10u $stop 0 2u"
     puts $channel "wrdata $data v(vs) v(xdut.gate)"
     puts $channel ".endc"
     puts $channel ".end"

@@ -32,7 +32,8 @@ cref12 ref12 0 50f
 cref15 ref15 0 50f
 
 .save v(ref0) v(ref8) v(ref0code) v(ref4) v(ref12) v(ref15) i(vdraw)
-.tran 20u 200m
+* 2.4 mV of storage a step on the 60 V/s ramp
+.tran 20u 200m 0 40u
 
 .control
 run

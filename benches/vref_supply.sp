@@ -21,7 +21,9 @@ cref ref 0 50f
 cref0 ref0 0 10f
 
 .save v(vstore) v(ref) v(ref0)
-.tran 0.2m 0.7
+* 0.4 mV of storage a step on the 2 V/s ramp. At 2 mV a step the margin's
+* minimum falls between points and reads 0.8 mV high.
+.tran 0.2m 0.7 0 0.2m
 
 .control
 run
