@@ -16,8 +16,9 @@ xload   load 0 electrode
 
 .option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0
-* 2 mV of storage a step while {iph} charges 500 pF
-.tran 10u {4n/iph} 0 {1p/iph}
+* 5 us a step, under the comparator's and driver's edges (ramp bench) and
+* under 0.5 mV of storage while {iph} charges 500 pF
+.tran 10u {4n/iph} 0 {min(5u, 1p/iph)}
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- figures

@@ -28,7 +28,8 @@ xload   load 0 electrode
 .save v(vs) v(xdut.gate)
 
 .control
-* 2 mV of storage a step on the 900 V/s quick charge in both runs
+* 2 us a step, under the comparator's and driver's edges (ramp bench) and
+* 2 mV of storage on the 900 V/s quick charge, in both runs
 tran 10u 23m 0 2u
 let wake_margin = v(xdut.gate) - 0.9*v(vs)
 meas tran twake when wake_margin=0 fall=1 td=1m

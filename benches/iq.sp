@@ -12,12 +12,10 @@ xdut    vs 0 load en trim3 trim2 trim1 trim0 sourcewake
 xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=0 code=8
 xload   load 0 electrode
 
-* abstol stays at 1e-14. At the default, iq at tt stops with 'Timestep too
-* small' at 0.52 V of storage, where the bias start sets the comparator's
-* arming latch, with 10 us and 20 us steps alike.
-.option method=gear reltol=1e-4 abstol=1e-14
-* 2.4 mV of storage a step on the 120 V/s rise
-.tran 10u 50m 0 20u
+.option method=gear reltol=1e-4
+* 5 us a step, under the comparator's edges (ramp bench), which it crosses
+* near 1.1 V on the way up
+.tran 10u 50m 0 5u
 .save i(vsupply)
 
 .control

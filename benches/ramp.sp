@@ -3,10 +3,11 @@
 .include benches/fixtures.spice
 
 * ---------------------------------------------------------------- storage
-* Quick charge to 0.9 V, 2 ms to settle, then 20 V/s up to 1.3 V and down to
-* 0.7 V. The 5 Ohm source keeps the electrode's inrush above the release level.
+* Charge to 0.9 V in 10 ms, 2 ms to settle, then 20 V/s up to 1.3 V and down
+* to 0.7 V. The 5 Ohm source keeps the electrode's inrush above the release
+* level.
 .param slope=20
-vsupply  supply 0 PWL(0 0 1m 0.9 3m 0.9 {3m + 0.4/slope} 1.3 {3m + 1.0/slope} 0.7)
+vsupply  supply 0 PWL(0 0 10m 0.9 12m 0.9 {12m + 0.4/slope} 1.3 {12m + 1.0/slope} 0.7)
 rsource  supply vs 5
 
 * ---------------------------------------------------------------- macro
@@ -15,8 +16,11 @@ xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=8
 xload   load 0 electrode
 
 .option method=gear reltol=1e-4
-* 2 mV of storage a step on the 900 V/s quick charge, or on a faster ramp
-.tran 10u {3m + 1.0/slope} 0 {2m/max(900, slope)}
+* 5 us a step, under the few microseconds of the comparator's and driver's
+* edges and under 0.5 mV of storage on the 90 V/s charge. ngspice restarts a
+* failed Newton solve of the kit's MOS models from the failed iterate, so a
+* step must never reach across one of those edges.
+.tran 10u {12m + 1.0/slope} 0 {min(5u, 2m/slope)}
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- wake and release
@@ -26,7 +30,7 @@ xload   load 0 electrode
 run
 let wake_margin = v(xdut.gate) - 0.9*v(vs)
 let release_margin = v(xdut.gate) - 0.1*v(vs)
-meas tran twake when wake_margin=0 fall=1 td=1m
+meas tran twake when wake_margin=0 fall=1 td=5m
 meas tran vwake find v(vs) at=twake
 meas tran trelease when release_margin=0 rise=1 td=twake
 meas tran vrelease find v(vs) at=trelease

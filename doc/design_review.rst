@@ -128,3 +128,53 @@ simulation, gave three more cases.
      - The clamp bench runs with kpar = 0, so nearly all 500 nA reaches the
        store; wake and cold-start benches keep kpar = 0.1.
      - clamp row
+
+3 Review of the first transistor cut
+====================================
+
+The first transistor cut was read and run by a review that had no part in
+it. Its first three findings concern why the whole-circuit transients
+stopped, and they were taken before any other work. The table below gives
+each with its repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1.1
+     - The whole-circuit transient stops with 'Timestep too small' at the
+       wake decision, with every option set tried, and the comparator
+       decides at the pace of the input, so TRIP dwells mid-rail.
+     - critical
+     - Traced to the regenerative loops on femtofarad nodes (arming latch,
+       the TRIP-to-DECIDE feedback, the driver's Schmitt stage). ngspice
+       restarts a failed Newton solve of the kit's PSP models from the failed
+       iterate, so one failed solve across a fast edge ends the run. The
+       comparator is now a cross-coupled (Allstot) stage that regenerates
+       within about 2 mV of HALF and holds the awake state by a 42-unit
+       load; the arming latch and the driver's Schmitt feedback are gone;
+       every switching node carries a MIM capacitor and no stacked node hangs
+       between two switching devices. Benches that cross an edge keep their
+       step at 5 us or less.
+     - ramp bench at tt, ss and ff with 12 mismatch samples (no run stops);
+       doc/failures.md, section 5
+   * - R1.2
+     - The fast pre-charge stops at the bias start-up when steps are long.
+     - critical
+     - The bias start-up and BIAS_OK were given 1 pF edges and no
+       hysteresis; every transient has an explicit maximum step tied to its
+       storage slope (2 mV a step or less).
+     - startup bench at tt, ss and ff; a scan of the current reference over
+       four ramp rates and four maximum steps at three corners (40 runs, no
+       stop), recorded in doc/failures.md
+   * - R1.3
+     - abstol = 1e-14 makes the photodiode stack crawl.
+     - major
+     - Removed from the configuration and every deck. The stack-only
+       pre-charges now take under 0.1 s of CPU.
+     - every bench runs at the default abstol

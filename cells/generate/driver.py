@@ -19,15 +19,9 @@ devices = [
     ('hvn', 'M4', '0.3u', '10u', 1, ('SLEEP', 'TRIP', 'STACK1', G), 'NAND stack, three in series'),
     ('hvn', 'M5', '0.3u', '10u', 1, ('STACK1', 'EN', 'STACK2', G), 'NAND stack, three in series'),
     ('hvn', 'M6', '0.3u', '10u', 1, ('STACK2', 'BIAS_OK', G, G), 'NAND stack, three in series'),
-    # Schmitt trigger
-    ('hvp', 'M7', '0.3u', '15u', 1, ('UPPER', 'SLEEP', V, V), 'Schmitt input, HV long'),
-    ('hvp', 'M8', '0.3u', '15u', 1, ('SNAP', 'SLEEP', 'UPPER', V), 'Schmitt input, HV long'),
-    ('hvn', 'M9', '0.3u', '15u', 1, ('SNAP', 'SLEEP', 'LOWER', G), 'Schmitt input, HV long'),
-    ('hvn', 'M10', '0.3u', '15u', 1, ('LOWER', 'SLEEP', G, G), 'Schmitt input, HV long'),
-    ('hvp', 'M11', '0.3u', '10u', 1, ('SINK', 'SINK', 'UPPER', V), 'drop, keeps feedback at nA'),
-    ('hvp', 'M12', '0.3u', '10u', 1, (G, 'SNAP', 'SINK', V), 'hysteresis feedback'),
-    ('hvn', 'M19', '0.3u', '10u', 1, ('SOURCE', 'SOURCE', 'LOWER', G), 'drop, keeps feedback at nA'),
-    ('hvn', 'M20', '0.3u', '10u', 1, (V, 'SNAP', 'SOURCE', G), 'hysteresis feedback'),
+    # inverter
+    ('hvp', 'M7', '0.3u', '10u', 1, ('SNAP', 'SLEEP', V, V), 'HV long, limits crossover, one device so no node hangs between'),
+    ('hvn', 'M8', '0.3u', '10u', 1, ('SNAP', 'SLEEP', G, G), 'HV long, limits crossover'),
     # buffer
     ('hvp', 'M13', '0.3u', '4u', 1, ('HOLD', 'SNAP', V, V), 'HV buffer, limits crossover'),
     ('hvn', 'M14', '0.3u', '4u', 1, ('HOLD', 'SNAP', G, G), 'HV buffer, limits crossover'),
@@ -42,16 +36,25 @@ loads = [
     ('C1', '2f', 'TRIP', G, 'input wire'),
     ('C2', '2f', 'EN', G, 'input wire'),
     ('C3', '2f', 'BIAS_OK', G, 'input wire'),
-    ('C4', '2f', 'SLEEP', G, 'local wire'),
-    ('C5', '2f', 'SNAP', G, 'local wire'),
-    ('C6', '2f', 'HOLD', G, 'local wire'),
-    ('C7', '3f', 'AWAKE', G, 'local wire'),
     ('C8', '5f', 'GATE', G, 'output strap'),
-    ('C9', '1f', 'UPPER', G, 'local wire'),
-    ('C10', '1f', 'LOWER', G, 'local wire'),
-    ('C11', '1f', 'SINK', G, 'local wire'),
-    ('C12', '1f', 'SOURCE', G, 'local wire'),
-    ('C13', '1f', 'STACK1', G, 'local wire'),
-    ('C14', '1f', 'STACK2', G, 'local wire'),
+]
+# Each switching node gets a MIM capacitor so that its edge has a designed
+# speed of microseconds rather than the nanoseconds of a few femtofarads.
+edges = [
+    ('C4', '12e-6', '12e-6', 'SLEEP', G, 'about 220 fF'),
+    ('C5', '12e-6', '12e-6', 'SNAP', G, 'about 220 fF'),
+    ('C6', '8e-6', '8e-6', 'HOLD', G, 'about 100 fF'),
+    ('C7', '8e-6', '8e-6', 'AWAKE', G, 'about 100 fF'),
+    ('C9', '5e-6', '5e-6', 'STACK1', G, 'about 37 fF'),
+    ('C10', '5e-6', '5e-6', 'STACK2', G, 'about 37 fF'),
 ]
 write_cell('driver', 'switch gate driver with enable interlock', ports, devices, loads)
+
+with open('cells/driver.sch', 'a') as sheet:
+    for index, (name, width, length, plus, minus, note) in enumerate(edges):
+        x, y = -400 + 200 * index, 400
+        sheet.write('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}\n'
+                    % (x, y, name, width, length))
+        sheet.write('T {%s} %d %d 0 0 0.2 0.2 {}\n' % (note, x + 20, y + 40))
+        sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y - 30, 2 * index + 1, plus))
+        sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y + 30, 2 * index + 2, minus))

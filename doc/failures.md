@@ -51,8 +51,13 @@ present state. Figures name the bench that showed them; all are on the schematic
 
 | Failure | Cause | Fix |
 |---|---|---|
-| ngspice stopped with 'Timestep too small' at nanoamp events. | The default abstol of 1 pA is coarse beside nanoamp branch currents. | abstol = 1e-14 in every bench and in the configuration. |
-| The ramp, coldstart and clamp benches still stop with 'Timestep too small' near the bias start-up and at the wake. | On a fast pre-charge the bias starts late, so VREF and VREF0 lie below HALF, the comparator drives TRIP high and its latch regenerates on nodes with almost no capacitance when the bias arrives. The same regeneration meets the electrode's inrush at the wake. | Open. Wire loads on every internal node of the comparator and the driver were added; the comparator's output must also be held low until its bias and VREF are valid. |
-| With the start-up injector left open (the planted fault), the startup bench at 0.2 V/s stopped with 'Timestep too small' when the core started from leakage, so the fault gave no figure. | A maximum step of 10 ms let ngspice step across the core's snap. | The bench's maximum step is now 0.25 ms at 0.2 V/s; the faulted core starts at 0.593 V at ff, 0.2 V/s, and does not start by 1.2 V at ss, 20 V/s, which fails the row. |
-| The trim search stopped on its first ramp with 'too few nodes'. | The command bench listed only vref as its cell, so the netlist it was given held no other block. | The bench lists all seven cells. |
-| The whole macro's operating point for the clamp loop does not converge (clampstab bench). | A current-fed store with latches and nanoamp nodes has no operating point that gmin or source stepping can reach. | Open; the block-level clamp_loop bench stands in. |
+| ngspice stopped with 'Timestep too small' at nanoamp events, under every option set, and no smaller step could continue from the last accepted point. | ngspice restarts a failed Newton solve from the failed iterate. The kit's MOS models are compiled Verilog-A, which evaluate at that iterate rather than at a prediction from the last accepted point, so after one failed solve every retry starts from the diverged values (read in the public ngspice source; the installed build behaves the same). A solve fails where one step reaches across a regenerative edge on femtofarads. | The loops that regenerate on femtofarads were removed or rebuilt (below), every switching node carries a MIM capacitor, and benches that cross an edge keep their step at 5 us or less. |
+| abstol = 1e-14 in every bench made the photodiode stack crawl (a 12 ms pre-charge over 60 s of CPU). | It tightened the truncation test on the stack's large junction charges. | Removed everywhere. Every transient has an explicit maximum step tied to its storage slope instead. |
+| The bias start-up and BIAS_OK stopped the run near 0.49 V of storage (current reference alone, 1 ms steps). | BIAS_OK and the start-up sense node each sat between two nanoamp currents on femtofarads, and the start-up release snapped. | About 1 pF of MIM on the sense and BIAS_OK detector nodes, BIAS_OK through two thick-oxide inverters without hysteresis, and a 160 um long injector into the self-cascode so that its release barely moves the core. A scan over four ramp rates, four maximum steps and three corners (40 runs) runs without a stop. |
+| The run stopped where the bias start set the comparator's arming latch (0.51 V of storage) and where TRIP met the driver's Schmitt stage. | Both are loops that regenerate on femtofarads. | The arming latch is gone: BIAS_OK rises milliseconds after the core, when VREF already sits above HALF, and holds the driver until then. The driver's Schmitt feedback is gone, since TRIP now arrives as a regenerated edge. |
+| The comparator's TRIP crawled with the input and dwelt mid-rail for tens of milliseconds. | Its feedback device was thick-oxide and did not conduct until TRIP passed about 0.5 V. | A cross-coupled (Allstot) load regenerates within about 2 mV of HALF; a 42-unit load switched in by AWAKE holds the awake state down to about 100 mV lower at HALF. |
+| With the output stage on the diode side (LEFT), the release came only 20 mV below the wake. | LEFT follows the pair current continuously, so the output tripped before the latch let go. | The output stage reads RIGHT, which the cross-coupled load holds until the latch flips. |
+| Stacked inverters in the driver (two devices in series) stopped the run as SLEEP fell. | The node between the stacked devices held 1 fF and was kicked below ground. | Single long devices and MIM capacitors on SLEEP, SNAP, HOLD and AWAKE. |
+| Still open: the cold start from 0 V crawls at about 0.09 V of storage (tt, 0 and 27 C) with steps near 0.1 ns. | With kpar = 0.1 the upper wells' photocurrent drives the stack's inner nodes to about -0.27 V, which forward-biases the well diodes; the kit's well-to-substrate corner diode (doutcapcorner in ddnwpsub at its default spacing) then limits the step. Without that one diode, or with kpar = 0, the run passes in a second. | Open; listed in signoff/pending. |
+| Still open: the product cycle on 10 uF at 50 nA cannot run at 5 us steps in the time CI allows (seconds of storage rise at 2.8 mV/s). | The wake edge still needs steps of 5 us or less. | Open; listed in signoff/pending. |
+| The whole macro's operating point does not converge for the loop analysis (clampstab bench) or from a held storage level. | Gmin and source stepping fail, and ngspice falls back to a transient operating point that ignores the held level. | Open; the block-level clamp_loop bench stands in. |
