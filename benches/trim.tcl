@@ -24,22 +24,23 @@ if {![regexp -line {^\.temp\s} $header]} {
 }
 
 # ---------------------------------------------------------------- one ramp
-# Quick charge to 0.9 V, 2 ms to settle, then 20 V/s. A search ramp stops
-# at 1.3 V; a full ramp comes back down to 0.7 V for the release.
-# The 2 us maximum step holds storage to 2 mV a step on the 900 V/s charge.
+# Charge to 0.9 V in 10 ms, 2 ms to settle, then 20 V/s, as the ramp bench.
+# A search ramp stops at 1.3 V; a full ramp comes back down to 0.7 V for the
+# release. The 5 us maximum step stays under the comparator's and driver's
+# edges (ramp bench).
 proc ramp {tag code temp full} {
     global workdir header root env
     set deck [file join $workdir $tag.sp]
     set data [file join $workdir $tag.txt]
     file delete -force $data
-    set stop [expr {$full ? "53m" : "23m"}]
+    set stop [expr {$full ? "62m" : "32m"}]
     set channel [open $deck w]
     puts $channel "* trim $tag, code $code, $temp C"
     puts $channel [regsub -line {^\.temp\s.*$} $header ".temp $temp"]
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".include [file join $root cells sourcewake.spice]"
     puts $channel ".include [file join $root benches fixtures.spice]"
-    puts $channel "vsupply supply 0 PWL(0 0 1m 0.9 3m 0.9 23m 1.3 53m 0.7)"
+    puts $channel "vsupply supply 0 PWL(0 0 10m 0.9 12m 0.9 32m 1.3 62m 0.7)"
     puts $channel "rsource supply vs 5"
     puts $channel "xdut vs 0 load en trim3 trim2 trim1 trim0 sourcewake"
     puts $channel "xpins vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=$code"
@@ -47,7 +48,7 @@ proc ramp {tag code temp full} {
     puts $channel ".option method=gear reltol=1e-4"
     puts $channel ".save v(vs) v(xdut.gate)"
     puts $channel ".control"
-    puts $channel "tran 10u $stop 0 2u"
+    puts $channel "tran 10u $stop 0 5u"
     puts $channel "wrdata $data v(vs) v(xdut.gate)"
     puts $channel ".endc"
     puts $channel ".end"
@@ -64,7 +65,7 @@ proc ramp {tag code temp full} {
         puts stderr "trim: ngspice reported an error on $tag, see $log"
         exit 1
     }
-    if {[catch {wake::levels [wake::read_table $data] 1e-3 $full} levels]} {
+    if {[catch {wake::levels [wake::read_table $data] 5e-3 $full} levels]} {
         puts stderr "trim: $tag: $levels"
         exit 1
     }
