@@ -3,7 +3,9 @@
 .include benches/fixtures.spice
 
 * ---------------------------------------------------------------- storage
-* Search run (search=1): quick charge to 0.9 V, then 20 V/s to the wake.
+* Search run (search=1): quick charge to 0.9 V, then 20 V/s to the wake. The
+* level is read at the source, since the electrode's inrush dips storage
+* within the step that holds the wake.
 * Step run (search=0): from the asleep state 20 mV below that level, a 1 us
 * step to 20 mV above it at 30 ms.
 .param search=1 vlow=1.08 vhigh=1.12
@@ -25,7 +27,7 @@ xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=8
 xload   load 0 electrode
 
 .option method=gear reltol=1e-4
-.save v(vs) v(xdut.gate)
+.save v(vs) v(supply) v(xdut.gate)
 
 .control
 * 2 us a step, under the comparator's and driver's edges (ramp bench) and
@@ -33,7 +35,7 @@ xload   load 0 electrode
 tran 10u 23m 0 2u
 let wake_margin = v(xdut.gate) - 0.9*v(vs)
 meas tran twake when wake_margin=0 fall=1 td=1m
-meas tran vwake find v(vs) at=$&twake
+meas tran vwake find v(supply) at=$&twake
 set threshold = "$&vwake"
 let vbelow = vwake - 0.02
 let vabove = vwake + 0.02

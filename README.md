@@ -28,7 +28,7 @@ BIAS_OK together, and with nothing biased the gate follows storage by leakage ra
                           EN
 ```
 
-This is the first transistor cut. It is not signed off, and several rows are still open (section 2).
+This is the second transistor cut. It is not signed off, and several rows are still open (section 2).
 
 ## 1 Commands
 
@@ -53,38 +53,44 @@ everything that failed is on the list in signoff/pending, which CI prints.
 
 The table below holds every locked row of the specification with its limit and its worst figure. All
 figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
-written yet), from the run of `.ci/run` on a clean clone of commit e243194 on 2026-12-23 (the trim rows from the run
-of commit c44b57d, after the trim search was given every cell). "No figure"
-means that the simulation stopped before the figure could be measured; the reason stands in
-signoff/pending. Many whole-circuit runs still stop with 'Timestep too small' (doc/failures.md,
-section 5), so a figure given for a row with no pass covers only the runs that finished.
+written yet). Unless a row says otherwise they come from `signoff run signoff/sourcewake.toml` on the
+working tree of commit 87d460b on 2026-12-24 (stopped before the cycle runs ended, section 3); the
+quiescent figure is from `signoff sim ... iq --corner tt` after the comparator's last change. A row
+without a pass stands in signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| quiescent | at most 20 nA | 6.02 nA | tt, 27 C | schematic |
-| quiescent_hot (stretch) | at most 60 nA | 55.8 nA | ff, 70 C | schematic |
-| wake_untrimmed | 0.99 to 1.21 V | 1.062 to 1.105 V in 17 of 36 runs | tt, ff samples; no ss run finished | schematic |
-| release_untrimmed | 150 to 250 mV | 202.2 to 243.1 mV in 4 of 36 runs | tt, ff samples | schematic |
-| wake_trimmed | 1.07 to 1.13 V | 1.0884 and 1.1140 V in 2 of 48 runs | ss at 0 and 70 C | schematic |
-| release_trimmed | 150 to 250 mV | -2.4 mV (chatter) and 239.4 mV in 2 of 48 runs | ss at 0 and 70 C | schematic |
-| cold_start_wake | 0.99 to 1.21 V | no figure | tt, ss at 0, 27, 70 C, 50 nA | schematic |
-| cold_start_off | at least 90% | no figure | tt, ss at 0, 27, 70 C, 50 nA | schematic |
-| cold_start_wake_fast | 0.99 to 1.21 V | no figure | ff at 0, 27, 70 C, 200 nA | schematic |
-| cold_start_off_fast | at least 90% | no figure | ff at 0, 27, 70 C, 200 nA | schematic |
-| function_typical | at least 1 cycle | no figure | tt, 50 nA | schematic |
-| function | at least 1 cycle | no figure | all corners, 500 nA | schematic |
-| clamp | at most 1.32 V | no figure | all corners | schematic |
+| quiescent | at most 20 nA | 7.33 nA | tt, 27 C | schematic |
+| quiescent_hot (stretch) | at most 60 nA | see the CI log | ff, 70 C | schematic |
+| wake_untrimmed | 0.99 to 1.21 V | 1.076 to 1.125 V, 36 of 36 runs | tt, ss, ff, 12 samples each | schematic |
+| release_untrimmed | 150 to 250 mV | 183 to 216 mV, 36 of 36 runs | tt, ss, ff, 12 samples each | schematic |
+| wake_trimmed | 1.07 to 1.13 V | 1.089 to 1.113 V in 46 of 48 runs; two runs stop | tt, ss, ff at 0 and 70 C, 8 samples | schematic |
+| release_trimmed | 150 to 250 mV | 163 to 247 mV in 46 of 48 runs | tt, ss, ff at 0 and 70 C, 8 samples | schematic |
+| cold_start_wake | 0.99 to 1.21 V | 1.095 to 1.124 V where runs finish; tt at 0 and 27 C crawl | tt, ss at 0, 27, 70 C, 50 nA | schematic |
+| cold_start_off | at least 90% | 59.7% at ss, 0 C; 98.3% and more elsewhere | tt, ss at 0, 27, 70 C, 50 nA | schematic |
+| cold_start_wake_fast | 0.99 to 1.21 V | 1.097 to 1.111 V; the 27 C run stops after its wake | ff at 0, 27, 70 C, 200 nA | schematic |
+| cold_start_off_fast | at least 90% | 97.0% | ff at 0, 27, 70 C, 200 nA | schematic |
+| function_typical | at least 1 cycle | no figure (time-out) | tt, 50 nA | schematic |
+| function | at least 1 cycle | 1 cycle at tt; ss and ff run into their time-out | all corners, 500 nA | schematic |
+| clamp | at most 1.32 V | 1.240 V at tt; ss and ff stop | all corners | schematic |
 | clamp_stability | at least 45 deg | no figure | all corners, 500 pF and 10 uF, 50 and 500 nA | schematic |
-| startup | at most 0.74 V | 0.556 V | ff, 0.2 V/s | schematic |
-| wake_delay | at most 100 us | no figure | all corners | schematic (extracted row) |
+| startup | at most 0.74 V | 0.552 V | ss | schematic |
+| wake_delay | at most 100 us | 38.5 us at ff; see signoff/pending for tt and ss | all corners | schematic (extracted row) |
 | switch_ron | at most 50 Ohm | 39.8 Ohm | ss, 0 C | schematic (extracted row) |
 | model_agreement | at most 10 mV | not built | tt, ss | model |
 
+The whole-circuit transients no longer stop at the wake. The cause and the repair are in
+doc/failures.md (section 5): ngspice restarts a failed Newton solve of the kit's MOS models from the
+failed iterate, so the loops that regenerated on femtofarads were removed or rebuilt, every switching
+node carries a MIM capacitor, and benches that cross the wake or the release keep their step at 5 us or
+less. That step is also why the 10 uF cycle and clamp runs are costly: the cycle bench finds the wake
+level on a 2 V/s ramp, pre-charges the store to 0.3 mV below it, and lets the stack carry it through
+the wake, the release and the first 0.3 mV of the re-arm.
+
 The block benches, which set no row, give the following figures at the typical corner and 27 C. They come
-from `signoff sim` runs of these benches (`--corner tt`) made while each cell was designed, through work
-configurations that list the same cells. Three later changes were not rerun on their blocks' other
-benches: the wire loads on every vref net, the driver's BIAS_OK hold on its buffer node, and the
-comparator's arming latch (the comparator row below is from the run after the latch was added).
+from `signoff sim` runs of these benches (`--corner tt`) made while each cell was designed. The
+comparator and the driver were rebuilt afterwards, and their block benches (comparator_trip,
+driver_slow, driver_edge) have not been rerun on the new cells.
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -93,30 +99,16 @@ comparator's arming latch (the comparator row below is from the run after the la
 | ibias | unit current, draw | 1.05 nA, 1.19 nA | ibias_current |
 | vref | VREF0, VREF at code 8, mean trim step | 552.5 mV, 550.3 mV, 7.40 mV | vref_code |
 | divider | HALF error at 1.1 V, draw, 40 mV step on HALF | -0.001 mV, 0.25 nA, 20.00 mV | divider_step |
-| comparator | trip offset, hysteresis at HALF, draw, delay at 10 mV | 2.73 mV, 99.1 mV, 1.81 nA, 70.6 us | comparator_trip |
 | clamp | onset, level at 500 nA, draw | 1.2215 V, 1.2339 V, 1.29 nA | clamp_dc |
 | clamp | phase margin, 500 pF at 500 nA | 62.6 deg | clamp_loop |
-| driver | GATE fall 90% to 10% into the switch | 3 ns | driver_edge |
 
 ## 3 Bench times
 
-The clean-clone run of `.ci/run` at commit e243194 took 661 s of wall time on 8 cores, of which the
-rows took 589 s and the planted fault 72 s. Most whole-circuit runs stopped early or ran into their
-time-out, so the times below are times to the stop, not the cost of a finished run. Every bench has a
-`minutes` bound in the configuration.
-
-| Bench | Runs | Longest run (s) | Plan budget (s) |
-|---|---|---|---|
-| iq | 2 | 11 | 20 |
-| ramp | 36 | 13 | 30 |
-| trim | 48 | 1 | 90 |
-| coldstart | 9 | 300 (time-out) | 30 |
-| cycle | 4 | 2 | 300 |
-| clamp | 3 | 2 | 30 |
-| clampstab | 12 | 180 (time-out) | 10 |
-| startup | 6 | 93 | 20 |
-| delay | 3 | 63 | 30 |
-| ron | 1 | 1 | 5 |
+The working-tree `signoff run` named above was stopped after about 50 minutes of wall time on 8
+cores, with the cycle runs at ss and ff (500 nA) and at tt (50 nA) still going; every other bench had
+finished. The bench times of the final clean-clone run are in its CI log. Every bench has a `minutes` bound in the
+configuration. The cycle bench is the longest: one cycle at 500 nA takes about 75 s of CPU at the
+typical corner, and the 50 nA run needs about 75,000 steps of 5 us.
 
 ## 4 Notes
 

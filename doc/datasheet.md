@@ -44,15 +44,16 @@ The macro contains seven leaf cells, wired by cells/sourcewake.spice.
 | ibias | Oguey-type self-biased reference, about 1 nA a unit, DC start-up, BIAS_OK | 1.19 nA |
 | vref | HV minus LV threshold reference at 0.55 V with a 16-step follower trim | 0.93 nA |
 | divider | four diode-connected PMOS in their own wells, balanced by MIM capacitors | 0.25 nA |
-| comparator | NMOS pair with mirror load, bias-limited regeneration, 100 mV trip shift while AWAKE, arming latch | 1.81 nA |
+| comparator | NMOS pair into a cross-coupled load that regenerates within about 2 mV of HALF, a 42-unit hold that lowers the trip point by about 100 mV while AWAKE, ratioed output stage | not measured alone yet |
 | clamp | 1:7 pair onset at VREF0 + 60 mV, linearised HV shunt | 1.29 nA |
-| driver | HV NAND and Schmitt stages at nanoamps, LV last stage, BIAS_OK hold on the switch | 0.15 nA |
+| driver | HV NAND and inverter stages at nanoamps with MIM-loaded nodes, LV last stage, BIAS_OK hold on the switch | not measured alone yet |
 | switch | LV PMOS, 190 um / 0.3 um in 40 fingers | 1.09 nA leakage |
 
 The block draws are from the block benches at the typical corner (ibias_current, vref_code,
-divider_step, comparator_trip, clamp_dc, driver_edge), run with `signoff sim` while each cell was
-designed. The vref wire loads and the driver's BIAS_OK hold were added after those runs. The whole macro draws 6.02 nA at 1.2 V with
-EN low (iq bench, row quiescent).
+divider_step, clamp_dc), run with `signoff sim` while each cell was designed. The comparator and
+driver were rebuilt after the first cut and their block benches have not been rerun. The whole macro
+draws 7.33 nA at 1.2 V with EN low (iq bench at tt, row quiescent, `signoff sim` run after the
+rebuild).
 
 ## 5 Operation
 
