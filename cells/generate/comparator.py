@@ -6,7 +6,7 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from device_sheet import write_cell
+from device_sheet import write_capacitors, write_cell
 
 V, G = 'VSTORE', 'VSS'
 ports = [('VSTORE', 'io'), ('VSS', 'io'), ('HALF', 'in'), ('VREF', 'in'), ('AWAKE', 'in'),
@@ -47,11 +47,4 @@ edges = [
 ]
 write_cell('comparator', 'hysteretic wake comparator', ports, devices, loads)
 
-with open('cells/comparator.sch', 'a') as sheet:
-    for index, (name, width, length, plus, minus, note) in enumerate(edges):
-        x, y = -400 + 200 * index, 400
-        sheet.write('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}\n'
-                    % (x, y, name, width, length))
-        sheet.write('T {%s} %d %d 0 0 0.2 0.2 {}\n' % (note, x + 20, y + 40))
-        sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y - 30, 2 * index + 1, plus))
-        sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y + 30, 2 * index + 2, minus))
+write_capacitors('comparator', edges)

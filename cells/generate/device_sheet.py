@@ -92,3 +92,15 @@ def local_loads(ports, devices, loads, value, first_index):
                 nets.append(net)
     return [('C%d' % (first_index + index), value, net, 'VSS', 'local wire')
             for index, net in enumerate(nets)]
+
+
+def write_capacitors(cell, capacitors):
+    """Append MIM capacitors (name, width, length, plus, minus, note) to cells/CELL.sch."""
+    with open('cells/%s.sch' % cell, 'a') as sheet:
+        for index, (name, width, length, plus, minus, note) in enumerate(capacitors):
+            x, y = -400 + 200 * index, 400
+            sheet.write('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}\n'
+                        % (x, y, name, width, length))
+            sheet.write('T {%s} %d %d 0 0 0.2 0.2 {}\n' % (note, x + 20, y + 40))
+            sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y - 30, 2 * index + 1, plus))
+            sheet.write('C {lab_pin.sym} %d %d 0 1 {name=lc%d lab=%s}\n' % (x, y + 30, 2 * index + 2, minus))
