@@ -33,8 +33,9 @@ xnunit nload nbias 0 0 sg13_lv_nmos w=1u l=10u ng=1
 cbias_ok bias_ok 0 2f
 
 .save v(vstore) v(bias_ok) i(vpunit)
-* 2 mV of storage a step on the ramp
-.tran {0.00005/ramp} {1.2/ramp+0.3} 0 {2m/ramp}
+* 2 mV of storage a step on the ramp, and at most 0.5 ms, so that a core
+* that starts late from leakage snaps within a step it can follow
+.tran {0.00005/ramp} {1.2/ramp+0.3} 0 {min(2m/ramp, 0.5m)}
 
 .control
 run

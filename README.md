@@ -54,16 +54,16 @@ everything that failed is on the list in signoff/pending, which CI prints.
 The table below holds every locked row of the specification with its limit and its worst figure. All
 figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
 written yet). Unless a row says otherwise they come from `signoff run signoff/sourcewake.toml` on the
-working tree of commit 87d460b on 2026-12-24 (stopped before the cycle runs ended, section 3); the
+working tree of commit 87d460b on 2026-12-24 (stopped before the cycle runs ended, section 3) and from the clean-clone `.ci/run` of commit 594dc12, whose spec items match it; the
 quiescent figure is from `signoff sim ... iq --corner tt` after the comparator's last change. A row
 without a pass stands in signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
 | quiescent | at most 20 nA | 7.33 nA | tt, 27 C | schematic |
-| quiescent_hot (stretch) | at most 60 nA | see the CI log | ff, 70 C | schematic |
-| wake_untrimmed | 0.99 to 1.21 V | 1.076 to 1.125 V, 36 of 36 runs | tt, ss, ff, 12 samples each | schematic |
-| release_untrimmed | 150 to 250 mV | 183 to 216 mV, 36 of 36 runs | tt, ss, ff, 12 samples each | schematic |
+| quiescent_hot (stretch) | at most 60 nA | 58.0 nA | ff, 70 C | schematic |
+| wake_untrimmed | 0.99 to 1.21 V | 1.076 to 1.125 V in 35 of 36 runs; ss sample 9 stops near its release | tt, ss, ff, 12 samples each | schematic |
+| release_untrimmed | 150 to 250 mV | 183 to 216 mV in 35 of 36 runs | tt, ss, ff, 12 samples each | schematic |
 | wake_trimmed | 1.07 to 1.13 V | 1.089 to 1.113 V in 46 of 48 runs; two runs stop | tt, ss, ff at 0 and 70 C, 8 samples | schematic |
 | release_trimmed | 150 to 250 mV | 163 to 247 mV in 46 of 48 runs | tt, ss, ff at 0 and 70 C, 8 samples | schematic |
 | cold_start_wake | 0.99 to 1.21 V | 1.095 to 1.124 V where runs finish; tt at 0 and 27 C crawl | tt, ss at 0, 27, 70 C, 50 nA | schematic |

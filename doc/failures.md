@@ -60,5 +60,6 @@ present state. Figures name the bench that showed them; all are on the schematic
 | Stacked inverters in the driver (two devices in series) stopped the run as SLEEP fell. | The node between the stacked devices held 1 fF and was kicked below ground. | Single long devices and MIM capacitors on SLEEP, SNAP, HOLD and AWAKE. |
 | Still open: the cold start from 0 V crawls at about 0.09 V of storage (tt, 0 and 27 C) with steps near 0.1 ns. | With kpar = 0.1 the upper wells' photocurrent drives the stack's inner nodes to about -0.27 V, which forward-biases the well diodes; the kit's well-to-substrate corner diode (doutcapcorner in ddnwpsub at its default spacing) then limits the step. Without that one diode, or with kpar = 0, the run passes in a second. | Open; listed in signoff/pending. |
 | The delay bench's search read the wake at 1.055 V, 55 mV low, and its step run then never crossed the threshold. | Storage was read at the wake's time point, which the 2 us step places inside the electrode's inrush dip through the 5 Ohm source. | The search reads the level at the source, where the macro's nanoamps drop nothing. The cycle bench does the same. |
+| With the new current reference the planted start-up fault gave no figure: the startup bench at tt and ss stopped with 'Timestep too small', an error rather than a missed row, so the fault was not caught (clean-clone CI of commit 594dc12). | At 0.2 V/s the bench stepped 10 ms, and a core that starts late from leakage snaps within one such step. | The startup bench's step is at most 0.5 ms; the faulted core then starts at 1.06 V at tt, 20 V/s (a measured miss), and the sound core still starts at 0.55 V or less at every corner. |
 | Still open: the product cycle on 10 uF at 50 nA cannot run at 5 us steps in the time CI allows (seconds of storage rise at 2.8 mV/s). | The wake edge still needs steps of 5 us or less. | Open; listed in signoff/pending. |
 | The whole macro's operating point does not converge for the loop analysis (clampstab bench) or from a held storage level. | Gmin and source stepping fail, and ngspice falls back to a transient operating point that ignores the held level. | Open; the block-level clamp_loop bench stands in. |
