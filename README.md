@@ -36,7 +36,7 @@ The two commands below are the entry points. Both build the seven xschem cells i
 
 | Command | What it does |
 |---|---|
-| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count. At 50 nA it does not yet finish within the bench's 25-minute limit (signoff/pending, function_typical). |
+| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count. At 50 nA it does not yet finish within 25 minutes (signoff/pending, function_typical); the bench's bound in the configuration is 5 minutes. |
 | `make test` | The Tcl tests of the measurement code, then `signoff run signoff/sourcewake.toml`. |
 
 `make bench-NAME` runs one bench at the typical corner, `make benches` runs every bench, and
