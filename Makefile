@@ -11,7 +11,8 @@ RECORD   := build/records
 
 ROW_BENCHES   := iq ramp trim coldstart cycle clamp clampstab startup delay ron
 BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
-                 comparator_trip clamp_dc clamp_loop driver_edge driver_slow
+                 comparator_trip clamp_dc clamp_loop driver_edge driver_slow \
+                 well_junction
 
 .PHONY: all netlist test tcltest signoff run benches records \
         sweep-kpar product-ramp-hot clamp-codes iq-hot clean
@@ -61,7 +62,7 @@ sweep-kpar: netlist
 
 product-ramp-hot: netlist
 	@mkdir -p $(RECORD)
-	$(SIM) cycle --corner tt --at temp=70 --at iph=50n | tee $(RECORD)/product-ramp-hot.txt
+	$(SIM) cycle_hot --corner tt --at temp=70 --at iph=50n --at length=200 | tee $(RECORD)/product-ramp-hot.txt
 
 clamp-codes: netlist
 	@mkdir -p $(RECORD)

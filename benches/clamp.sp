@@ -16,9 +16,14 @@ xdut    vs 0 load en trim3 trim2 trim1 trim0 sourcewake
 xpins   vs 0 en trim3 trim2 trim1 trim0 pins enable=0 code={code}
 xload   load 0 electrode
 
+* ---------------------------------------------------------------- step
+* 2 mV of storage a step on the 10 V/s pre-charge; the guard holds each step
+* to 0.5 mV of storage and to 20 uV on the comparator's pair (LEFT less
+* RIGHT), whose swing carries the regeneration (EN low keeps the switch off).
+xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
+
 .option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0
-* 2 mV of storage a step on the 10 V/s pre-charge
 .tran 1m 2 0 200u
 .save v(vs)
 

@@ -21,6 +21,9 @@ xload   load 0 electrode
 * failed Newton solve of the kit's MOS models from the failed iterate, so a
 * step must never reach across one of those edges.
 .tran 10u {12m + 1.0/slope} 0 {min(5u, 2m/slope)}
+* The guard also holds each step to 20 uV on the comparator's pair (LEFT
+* less RIGHT), whose swing carries the wake's and the release's regeneration.
+xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- wake and release

@@ -45,6 +45,10 @@ proc ramp {tag code temp full} {
     puts $channel "xdut vs 0 load en trim3 trim2 trim1 trim0 sourcewake"
     puts $channel "xpins vs 0 en trim3 trim2 trim1 trim0 pins enable=1 code=$code"
     puts $channel "xload load 0 electrode"
+    # 5 us a step, and the guard holds each step to 20 uV on the comparator's
+    # pair (LEFT less RIGHT), whose swing carries the wake's and the release's
+    # regeneration
+    puts $channel "xguard vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u"
     puts $channel ".option method=gear reltol=1e-4"
     puts $channel ".save v(vs) v(xdut.gate)"
     puts $channel ".control"

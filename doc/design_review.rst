@@ -160,9 +160,12 @@ each with its repair and the run that covers it.
        load; the arming latch and the driver's Schmitt feedback are gone;
        every switching node carries a MIM capacitor and no stacked node hangs
        between two switching devices. Benches that cross an edge keep their
-       step at 5 us or less.
-     - ramp bench at tt, ss and ff with 12 mismatch samples (no run stops);
-       doc/failures.md, section 5
+       step at 5 us or less, and a step guard in the bench fixtures (XSPICE
+       breakpoints) holds each step to 0.5 mV of storage and to 20 uV on the
+       comparator's pair (LEFT less RIGHT) at their present slopes, so the product's
+       40 s charge runs at up to 50 ms a step and the wake still resolves.
+     - ramp bench at tt, ss and ff with 12 mismatch samples; cycle bench at
+       50 and 500 nA; the design failure record, section 5 (Whole circuit)
    * - R1.2
      - The fast pre-charge stops at the bias start-up when steps are long.
      - critical
@@ -171,7 +174,7 @@ each with its repair and the run that covers it.
        storage slope (2 mV a step or less).
      - startup bench at tt, ss and ff; a scan of the current reference over
        four ramp rates and four maximum steps at three corners (40 runs, no
-       stop), recorded in doc/failures.md
+       stop), recorded in the design failure record, section 5
    * - R1.3
      - abstol = 1e-14 makes the photodiode stack crawl.
      - major

@@ -27,9 +27,9 @@ devices = [
     ('hvn', 'M14', '0.3u', '4u', 1, ('HOLD', 'SNAP', G, G), 'HV buffer, limits crossover'),
     ('lvp', 'M15', '0.5u', '0.13u', 1, ('AWAKE', 'HOLD', V, V), 'predriver, sharp rise'),
     ('lvn', 'M16', '0.3u', '0.3u', 1, ('AWAKE', 'HOLD', G, G), 'predriver pull-down'),
-    ('lvp', 'M21', '0.3u', '1u', 1, ('HOLD', 'BIAS_OK', V, V), 'holds HOLD high until bias runs'),
+    ('lvp', 'M21', '2u', '0.13u', 1, ('HOLD', 'BIAS_OK', V, V), 'holds HOLD at storage until bias runs, from 0.1 V at 0 C'),
     # output
-    ('lvp', 'M17', '0.3u', '2u', 1, ('GATE', 'AWAKE', V, V), 'weak pull-up, switch off in us'),
+    ('lvp', 'M17', '8u', '0.13u', 1, ('GATE', 'AWAKE', V, V), 'pull-up, keeps GATE above 90% of storage on a cold ramp from 0.2 V, ss 0 C'),
     ('lvn', 'M18', '1u', '0.13u', 1, ('GATE', 'AWAKE', G, G), '1.1 pF in 50 ns at ss 1.0 V'),
 ]
 loads = [

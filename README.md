@@ -28,7 +28,7 @@ BIAS_OK together, and with nothing biased the gate follows storage by leakage ra
                           EN
 ```
 
-This is the second transistor cut. It is not signed off, and several rows are still open (section 2).
+This is the second transistor cut. It is not signed off: it runs on schematics, the layout and the model are not made yet, and a few rows are still open (section 2).
 
 ## 1 Commands
 
@@ -36,7 +36,7 @@ The two commands below are the entry points. Both build the seven xschem cells i
 
 | Command | What it does |
 |---|---|
-| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count. At 50 nA it does not yet finish within 25 minutes (signoff/pending, function_typical); the bench's bound in the configuration is 5 minutes. |
+| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store charged to 1.0 V by a 1 mA bench source, then carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count (about 3.5 minutes). |
 | `make test` | The Tcl tests of the measurement code, then `signoff run signoff/sourcewake.toml`. |
 
 `make bench-NAME` runs one bench at the typical corner, `make benches` runs every bench, and
@@ -53,44 +53,59 @@ everything that failed is on the list in signoff/pending, which CI prints.
 
 The table below holds every locked row of the specification with its limit and its worst figure. All
 figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
-written yet). Unless a row says otherwise they come from `signoff run signoff/sourcewake.toml` on the
-working tree of commit 87d460b on 2026-12-24 (stopped before the cycle runs ended, section 3) and from the clean-clone `.ci/run` of commit 594dc12, whose spec items match it; the
-quiescent figure is from `signoff sim ... iq --corner tt` after the comparator's last change. A row
-without a pass stands in signoff/pending with its reason.
+written yet). They come from `signoff run signoff/sourcewake.toml` on the working tree of 2026-12-24
+before the step guard read both comparator nodes (run "full-1", 1839 s of wall time on 8 cores while
+other runs shared them), and, for the rows whose benches changed after it, from `signoff sim` runs of
+the final benches on the same day (named in the row). The clean-clone `.ci/run` of the commit that
+carries this table repeats every row; its log holds the figures that sign off. A row without a pass
+stands in signoff/pending with its reason.
 
-| Row | Limit | Worst figure | Where | View |
-|---|---|---|---|---|
-| quiescent | at most 20 nA | 7.33 nA | tt, 27 C | schematic |
-| quiescent_hot (stretch) | at most 60 nA | 58.0 nA | ff, 70 C | schematic |
-| wake_untrimmed | 0.99 to 1.21 V | 1.076 to 1.125 V in 35 of 36 runs; ss sample 9 stops near its release | tt, ss, ff, 12 samples each | schematic |
-| release_untrimmed | 150 to 250 mV | 183 to 216 mV in 35 of 36 runs | tt, ss, ff, 12 samples each | schematic |
-| wake_trimmed | 1.07 to 1.13 V | 1.089 to 1.113 V in 46 of 48 runs; two runs stop | tt, ss, ff at 0 and 70 C, 8 samples | schematic |
-| release_trimmed | 150 to 250 mV | 163 to 247 mV in 46 of 48 runs | tt, ss, ff at 0 and 70 C, 8 samples | schematic |
-| cold_start_wake | 0.99 to 1.21 V | 1.095 to 1.124 V where runs finish; tt at 0 and 27 C crawl | tt, ss at 0, 27, 70 C, 50 nA | schematic |
-| cold_start_off | at least 90% | 59.7% at ss, 0 C; 98.3% and more elsewhere | tt, ss at 0, 27, 70 C, 50 nA | schematic |
-| cold_start_wake_fast | 0.99 to 1.21 V | 1.097 to 1.111 V; the 27 C run stops after its wake | ff at 0, 27, 70 C, 200 nA | schematic |
-| cold_start_off_fast | at least 90% | 97.0% | ff at 0, 27, 70 C, 200 nA | schematic |
-| function_typical | at least 1 cycle | no figure (time-out) | tt, 50 nA | schematic |
-| function | at least 1 cycle | 1 cycle at tt; ss and ff run into their time-out | all corners, 500 nA | schematic |
-| clamp | at most 1.32 V | 1.240 V at tt; ss and ff stop | all corners | schematic |
-| clamp_stability | at least 45 deg | no figure | all corners, 500 pF and 10 uF, 50 and 500 nA | schematic |
-| startup | at most 0.74 V | 0.552 V | ss | schematic |
-| wake_delay | at most 100 us | 38.5 us at ff; see signoff/pending for tt and ss | all corners | schematic (extracted row) |
-| switch_ron | at most 50 Ohm | 39.8 Ohm | ss, 0 C | schematic (extracted row) |
-| model_agreement | at most 10 mV | not built | tt, ss | model |
+| Row | Limit | Worst figure | Where | View | Run |
+|---|---|---|---|---|---|
+| quiescent | at most 20 nA | 7.33 nA | tt, 27 C | schematic | full-1 |
+| quiescent_hot (stretch) | at most 60 nA | 58.3 nA | ff, 70 C | schematic | full-1 |
+| wake_untrimmed | 0.99 to 1.21 V | 1.065 to 1.117 V, 36 of 36 runs | tt, ss, ff, 12 samples each | schematic | full-1 |
+| release_untrimmed | 150 to 250 mV | 179.5 to 210.9 mV | tt, ss, ff, 12 samples each | schematic | full-1 |
+| wake_trimmed | 1.07 to 1.13 V | 1.089 to 1.113 V in 48 runs (full-1 stopped ff 70 C sample 3 at its release; with the final guard the ff runs all finish) | tt, ss, ff at 0 and 70 C, 8 samples | schematic | full-1; `signoff sim ... trim --corner ff` |
+| release_trimmed | 150 to 250 mV | 163.3 to 247.0 mV | tt, ss, ff at 0 and 70 C, 8 samples | schematic | as wake_trimmed |
+| cold_start_wake | 0.99 to 1.21 V | 1.095 to 1.124 V | tt, ss at 0, 27, 70 C, 50 nA | schematic | `signoff sim ... coldstart` at tt and ss |
+| cold_start_off | at least 90% | 99.03% at ss, 0 C | tt, ss at 0, 27, 70 C, 50 nA | schematic | as cold_start_wake |
+| cold_start_wake_fast | 0.99 to 1.21 V | 1.096 to 1.111 V | ff at 0, 27, 70 C, 200 nA | schematic | `signoff sim ... coldstart --corner ff` |
+| cold_start_off_fast | at least 90% | 99.97% | ff at 0, 27, 70 C, 200 nA | schematic | as cold_start_wake_fast |
+| function_typical | at least 1 cycle | 1 cycle: wake 1.1045 V at 40.5 s, release 0.8969 V, re-armed | tt, 50 nA | schematic | `signoff sim ... cycle --corner tt` |
+| function | at least 1 cycle | 1 cycle at each corner | tt, ss, ff, 500 nA | schematic | full-1; `signoff sim ... cycle` at tt |
+| clamp | at most 1.32 V | 1.256 V | ff | schematic | full-1 |
+| clamp_stability | at least 45 deg | no figure | all corners, 500 pF and 10 uF, 50 and 500 nA | schematic | full-1 |
+| startup | at most 0.74 V | 0.552 V | ss | schematic | full-1 |
+| wake_delay | at most 100 us | 95.8 us at ss; 78.2 us at tt, 38.6 us at ff | all corners | schematic (extracted row) | `signoff sim ... delay` at each corner |
+| switch_ron | at most 50 Ohm | 39.8 Ohm | ss, 0 C | schematic (extracted row) | full-1 |
+| model_agreement | at most 10 mV | not built | tt, ss | model | full-1 |
 
-The whole-circuit transients no longer stop at the wake. The cause and the repair are in
-doc/failures.md (section 5): ngspice restarts a failed Newton solve of the kit's MOS models from the
-failed iterate, so the loops that regenerated on femtofarads were removed or rebuilt, every switching
-node carries a MIM capacitor, and benches that cross the wake or the release keep their step at 5 us or
-less. That step is also why the 10 uF cycle and clamp runs are costly: the cycle bench finds the wake
-level on a 2 V/s ramp, pre-charges the store to 0.3 mV below it, and lets the stack carry it through
-the wake, the release and the first 0.3 mV of the re-arm.
+The whole-circuit transients no longer stop. The causes and the repairs are in the design failure
+record (doc/failures.md, section 5). ngspice restarts a failed Newton solve of the kit's MOS models
+from the failed iterate, so no step may reach across a regenerative edge: the loops that regenerated
+on femtofarads were removed or rebuilt, every switching node carries a MIM capacitor, and a step
+guard in the bench fixtures (an XSPICE source that only sets breakpoints) holds each step to 0.5 mV
+of storage and to 20 uV on the comparator's pair at their present slopes. The slow phases of the
+product cycle therefore run at up to 50 ms a step and the 40 s charge at 50 nA costs about three
+minutes. The cold start crawled because this ngspice puts a step in the charge of the kit's well
+sidewall capacitors at fcs x php in forward bias (well_junction bench); the stack benches move that
+point out of the range they reach. A cold start at 0 C also showed a real fault: the switch gate
+fell to 55% of storage near 0.2 V because the driver's hold and gate pull-ups were too weak in
+subthreshold; they were widened.
+
+The recorded runs of the design review (`make records`, 2026-12-24, into build/records/) gave the
+following. The product cycle at 70 C and 50 nA (DR2, `make product-ramp-hot`) woke at 1.1098 V
+after 89.5 s, released at 0.8799 V and re-armed. The clamp at trim codes 0 and 15 (DR3,
+`make clamp-codes`) held 1.2400 V at tt and 1.2559 V at ff for both codes. The draw at tt, 70 C
+(DR8, `make iq-hot`) is 19.2 nA, under the 25 nA of the plan. The kpar sweep (`make sweep-kpar`)
+gives the stack's current at 1.10 V and 50 nA as 49.9, 35.0, 20.1 and 5.1 nA at 27 C for kpar 0,
+0.1, 0.2 and 0.3, and 41.0, 31.7, 19.0 and 4.5 nA at 70 C.
 
 The block benches, which set no row, give the following figures at the typical corner and 27 C. They come
-from `signoff sim` runs of these benches (`--corner tt`) made while each cell was designed. The
-comparator and the driver were rebuilt afterwards, and their block benches (comparator_trip,
-driver_slow, driver_edge) have not been rerun on the new cells.
+from `signoff sim` runs of these benches (`--corner tt`) made while each cell was designed; the
+comparator's and the driver's were run on 2026-12-24 on this revision's cells (driver_edge at ss, as
+the plan names it).
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -101,14 +116,32 @@ driver_slow, driver_edge) have not been rerun on the new cells.
 | divider | HALF error at 1.1 V, draw, 40 mV step on HALF | -0.001 mV, 0.25 nA, 20.00 mV | divider_step |
 | clamp | onset, level at 500 nA, draw | 1.2215 V, 1.2339 V, 1.29 nA | clamp_dc |
 | clamp | phase margin, 500 pF at 500 nA | 62.6 deg | clamp_loop |
+| comparator | trip at HALF rising, falling asleep, falling awake (from VREF) | +5.7 mV, -5.5 mV, -99.1 mV | comparator_trip |
+| comparator | draw, through-current at its edge, delay for 10 mV at HALF | 4.52 nA, 5.15 nA, 71.6 us | comparator_trip |
+| driver | GATE fall 90% to 10%, ss, 0 C, 1.0 V | 7 ns | driver_edge |
+| well junction | charge step of the kit's well diode across 0.15 to 0.40 V forward | -39.9 fC | well_junction |
 
 ## 3 Bench times
 
-The working-tree `signoff run` named above was stopped after about 50 minutes of wall time on 8
-cores, with the cycle runs at ss and ff (500 nA) and at tt (50 nA) still going; every other bench had
-finished. The bench times of the final clean-clone run are in its CI log. Every bench has a `minutes` bound in the
-configuration. The cycle bench is the longest: one cycle at 500 nA takes about 75 s of CPU at the
-typical corner, and the 50 nA run needs about 75,000 steps of 5 us.
+Wall times of `signoff sim signoff/sourcewake.toml BENCH --corner C` on 2026-12-24, on this
+machine's 8 cores with other runs sharing them; each corner's runs go in parallel, so a time covers
+all of a corner's runs.
+
+| Bench | Corner | Runs | Wall time (s) | Budget of the plan (CPU s a run) |
+|---|---|---|---|---|
+| ramp | tt, ss | 12 each | 214, 185 | 30 |
+| trim | ff (0 and 70 C) | 16 | 347 | 90 |
+| coldstart | tt, ss, ff | 6 each | 96, 84, 102 | 30 |
+| cycle | tt (50 and 500 nA) | 2 | 218 | 300 |
+| cycle | ss, ff (50 and 500 nA) | 2 each | 252, 63 (the ff 50 nA run does not wake and ends early) | 300 |
+| clamp | ss, ff | 1 each | 151, 125 | 30 |
+| delay | tt, ss, ff | 1 each | 115, 93 (alone), 92 | 30 |
+| cycle_hot (record) | tt, 70 C, 50 nA | 1 | about 360 | not budgeted |
+
+The working-tree `signoff run` full-1 took 1839 s of wall time, with records and other runs sharing
+the cores; its clampstab runs each ran to their bound of 3 minutes (now 1 minute), and the delay bench's bound is now 6 minutes, since the ss run took over 3 minutes while 28 other runs shared the cores. The clamp, delay
+and ramp benches are over their budgets: their runs cross the wake at steps of 5 us or less, the
+price of the restart behaviour in section 2. The clean-clone CI time is in the CI log of the commit.
 
 ## 4 Notes
 

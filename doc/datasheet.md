@@ -6,7 +6,7 @@ sourcewake connects an electrode load to a photodiode-charged store once the sto
 disconnects it 200 mV lower. It has no supply other than the store. A halving divider of identical
 diode-connected PMOS is compared with a trimmed MOS reference, so the threshold is a ratio of like
 devices and one reference. A shunt clamp on the untrimmed reference core caps the store above 1.22 V.
-This revision is the first transistor cut on schematics; its results and open items are in the
+This revision is the second transistor cut on schematics; its results and open items are in the
 README, section 2, and in signoff/pending.
 
 ## 2 Pins
@@ -44,16 +44,17 @@ The macro contains seven leaf cells, wired by cells/sourcewake.spice.
 | ibias | Oguey-type self-biased reference, about 1 nA a unit, DC start-up, BIAS_OK | 1.19 nA |
 | vref | HV minus LV threshold reference at 0.55 V with a 16-step follower trim | 0.93 nA |
 | divider | four diode-connected PMOS in their own wells, balanced by MIM capacitors | 0.25 nA |
-| comparator | NMOS pair into a cross-coupled load that regenerates within about 2 mV of HALF, a 42-unit hold that lowers the trip point by about 100 mV while AWAKE, ratioed output stage | not measured alone yet |
+| comparator | NMOS pair into a cross-coupled load that regenerates 5.7 mV above VREF at HALF (5.5 mV below on the way down while asleep), a 42-unit hold that moves the falling trip to 99 mV below VREF while AWAKE, ratioed output stage | 4.52 nA |
 | clamp | 1:7 pair onset at VREF0 + 60 mV, linearised HV shunt | 1.29 nA |
-| driver | HV NAND and inverter stages at nanoamps with MIM-loaded nodes, LV last stage, BIAS_OK hold on the switch | not measured alone yet |
+| driver | HV NAND and inverter stages at nanoamps with MIM-loaded nodes, LV last stage; until BIAS_OK rises a 2/0.13 um PMOS holds HOLD and an 8/0.13 um pull-up holds GATE at storage from 0.2 V of storage | 0.60 nA at 1.32 V (driver_slow, before BIAS_OK) |
 | switch | LV PMOS, 190 um / 0.3 um in 40 fingers | 1.09 nA leakage |
 
 The block draws are from the block benches at the typical corner (ibias_current, vref_code,
-divider_step, clamp_dc), run with `signoff sim` while each cell was designed. The comparator and
-driver were rebuilt after the first cut and their block benches have not been rerun. The whole macro
-draws 7.33 nA at 1.2 V with EN low (iq bench at tt, row quiescent, `signoff sim` run after the
-rebuild).
+divider_step, clamp_dc), run with `signoff sim` while each cell was designed; the comparator's and
+the driver's are from `signoff sim signoff/sourcewake.toml comparator_trip --corner tt` and the same
+for driver_slow, run on 2026-12-24 on the netlists of this revision. The comparator's trip points are on a
+20 V/s ramp at HALF; its wake delay for a 10 mV step at HALF is 71.6 us. The whole macro draws
+7.33 nA at 1.2 V with EN low (iq bench at tt, row quiescent, same day).
 
 ## 5 Operation
 

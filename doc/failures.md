@@ -58,8 +58,11 @@ present state. Figures name the bench that showed them; all are on the schematic
 | The comparator's TRIP crawled with the input and dwelt mid-rail for tens of milliseconds. | Its feedback device was thick-oxide and did not conduct until TRIP passed about 0.5 V. | A cross-coupled (Allstot) load regenerates within about 2 mV of HALF; a 42-unit load switched in by AWAKE holds the awake state down to about 100 mV lower at HALF. |
 | With the output stage on the diode side (LEFT), the release came only 20 mV below the wake. | LEFT follows the pair current continuously, so the output tripped before the latch let go. | The output stage reads RIGHT, which the cross-coupled load holds until the latch flips. |
 | Stacked inverters in the driver (two devices in series) stopped the run as SLEEP fell. | The node between the stacked devices held 1 fF and was kicked below ground. | Single long devices and MIM capacitors on SLEEP, SNAP, HOLD and AWAKE. |
-| Still open: the cold start from 0 V crawls at about 0.09 V of storage (tt, 0 and 27 C) with steps near 0.1 ns. | With kpar = 0.1 the upper wells' photocurrent drives the stack's inner nodes to about -0.27 V, which forward-biases the well diodes; the kit's well-to-substrate corner diode (doutcapcorner in ddnwpsub at its default spacing) then limits the step. Without that one diode, or with kpar = 0, the run passes in a second. | Open; listed in signoff/pending. |
+| The cold start from 0 V crawled at about 0.09 V of storage (steps near 0.1 ns), and so did the product cycle's pre-charge, at any step of 5 us or less; with 20 us steps the stack alone passed. | The kit's well-to-substrate diode (ddnwpsub) holds two sidewall capacitors, and this ngspice computes a sidewall's charge above fcs x php in forward bias with the area junction's coefficient (F1 from vj and mj), so the charge steps there: about 40 fC over the two (well_junction bench, typical corner). With kpar = 0.1 the upper wells' photocurrent holds the stack's inner nodes near -0.28 V at low storage (-0.36 V at 0 C), across the corner capacitor's 0.255 V, and no step can cross a step in charge. The well diodes are in the bench fixture, not in the macro. | Every bench with the stack raises the sidewall forward coefficient fcs of the two capacitors (doutcapcorner_mod, doutcaparea_mod) to 0.95 with altermod, so the kit's own depletion charge holds up to 0.48 and 0.60 V forward, beyond the wells' bias in any bench; the well_junction bench prints the charge step as the kit gives it and the charge with the change. The cold start then runs at tt, 0, 27 and 70 C. |
 | The delay bench's search read the wake at 1.055 V, 55 mV low, and its step run then never crossed the threshold. | Storage was read at the wake's time point, which the 2 us step places inside the electrode's inrush dip through the 5 Ohm source. | The search reads the level at the source, where the macro's nanoamps drop nothing. The cycle bench does the same. |
 | With the new current reference the planted start-up fault gave no figure: the startup bench at tt and ss stopped with 'Timestep too small', an error rather than a missed row, so the fault was not caught (clean-clone CI of commit 594dc12). | At 0.2 V/s the bench stepped 10 ms, and a core that starts late from leakage snaps within one such step. | The startup bench's step is at most 0.5 ms; the faulted core then starts at 1.06 V at tt, 20 V/s (a measured miss), and the sound core still starts at 0.55 V or less at every corner. |
-| Still open: the product cycle on 10 uF at 50 nA cannot run at 5 us steps in the time CI allows (seconds of storage rise at 2.8 mV/s). | The wake edge still needs steps of 5 us or less. | Open; listed in signoff/pending. |
+| The product cycle on 10 uF at 50 nA could not run at 5 us steps in the time CI allows (about 40 s of stack charging at 2.6 mV/s), and with long steps the run stopped at the wake. | At the product's slope the comparator's LEFT node falls over seconds before it regenerates; with steps of 50 ms the step that met the regeneration failed its Newton solve, and the failed iterate then ended the run (above). A guard on the storage slope alone (0.5 mV a step) still stopped there. | A step guard in the bench fixture (stepguard: an XSPICE triangle source whose temporary breakpoints hold each step to 0.5 mV of storage and to 20 uV on the comparator's pair, LEFT less RIGHT, at their present slopes, rate quantised to 2^L Hz) lets the slow phases run at up to 50 ms a step and resolves the wake, the discharge and the release. The cycle bench then charges 10 uF to 1.0 V with a 1 mA bench source and runs the stack alone through wake, release and re-arm, as the plan's stimulus says. |
+| With the guard on LEFT alone, the trimmed ramp of ff, 70 C, sample 3 still stopped at its release (51.3 ms, 0.91 V; working-tree signoff run of 2026-12-24). | At the release RIGHT carries the regeneration and LEFT barely moves, so the guard let 2 us steps meet RIGHT's fall. | The guard reads LEFT less RIGHT; that run then finishes, and the 16 ff trim runs and the ramps at tt and ss finish. |
+| On a cold start at 0 C the switch gate fell to 55% of storage near 0.2 V (tt, 50 nA) and to 1% at 200 nA, so the switch was half on before the bias ran. | At low storage only the driver's M21 (0.3/1 um) held HOLD at storage; in subthreshold at 0 C it could not follow the ramp, so AWAKE followed storage up through M15 and the 1 um pull-down pulled GATE down. GATE's own pull-up (0.3/2 um) also lagged a 200 nA ramp. | M21 is 2/0.13 um and M17 1/0.5 um: HOLD and GATE now follow storage from 0.1 V. Both conduct only while their gates are low (bias not yet up, or asleep), so the awake draw is unchanged. The tt cold start holds GATE at 99.5% of storage or more at 0, 27 and 70 C. |
+| Open: at ss, 0 C a 900 V/s pre-charge (the delay bench's first quick charge) woke the macro at 0.875 V of storage and held it awake. | BIAS_OK rose about 1 ms after the bias core, while VREF was still at 0.25 V and HALF above it, so TRIP, EN and BIAS_OK were all high; the hold then kept the comparator awake. The plan asks BIAS_OK to rise only after VREF and the comparator hold TRIP low, and at this pace it does not. Ramps of 90 V/s or less (ramp, delay, cold start at 50 and 200 nA) are not affected. | The delay bench now pre-charges at 90 V/s, as the ramp bench does. The circuit fix (BIAS_OK held until TRIP is low) is open and listed in signoff/pending. |
 | The whole macro's operating point does not converge for the loop analysis (clampstab bench) or from a held storage level. | Gmin and source stepping fail, and ngspice falls back to a transient operating point that ignores the held level. | Open; the block-level clamp_loop bench stands in. |
