@@ -36,7 +36,7 @@ The two commands below are the entry points. Both build the seven xschem cells i
 
 | Command | What it does |
 |---|---|
-| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store charged to 1.0 V by a 1 mA bench source, then carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count (about 3.5 minutes). |
+| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store charged to 1.0 V by a 1 mA bench source, then carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count (252 s of wall time in a clean clone of commit 5cadd64). |
 | `make test` | The Tcl tests of the measurement code, then `signoff run signoff/sourcewake.toml`. |
 
 `make bench-NAME` runs one bench at the typical corner, `make benches` runs every bench, and
@@ -53,33 +53,35 @@ everything that failed is on the list in signoff/pending, which CI prints.
 
 The table below holds every locked row of the specification with its limit and its worst figure. All
 figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
-written yet). They come from `signoff run signoff/sourcewake.toml` on the working tree of 2026-12-24
-before the step guard read both comparator nodes (run "full-1", 1839 s of wall time on 8 cores while
-other runs shared them), and, for the rows whose benches changed after it, from `signoff sim` runs of
-the final benches on the same day (named in the row). The clean-clone `.ci/run` of the commit that
-carries this table repeats every row; its log holds the figures that sign off. A row without a pass
-stands in signoff/pending with its reason.
+written yet). They come from the clean-clone `.ci/run` of commit 5cadd64 on 2026-12-24 (empty HOME,
+CI=true; 1390 s of wall time on 8 cores, SIGNOFF OPEN, the start-up fault caught, 21 of 21 Tcl
+tests passed), whose `signoff run` judged every row; this revision changes only the text of the
+README and the datasheet. A row without a pass stands in signoff/pending with its reason.
 
-| Row | Limit | Worst figure | Where | View | Run |
+| Row | Limit | Worst figure | Range over the runs | Where the worst is | View |
 |---|---|---|---|---|---|
-| quiescent | at most 20 nA | 7.33 nA | tt, 27 C | schematic | full-1 |
-| quiescent_hot (stretch) | at most 60 nA | 58.3 nA | ff, 70 C | schematic | full-1 |
-| wake_untrimmed | 0.99 to 1.21 V | 1.065 to 1.117 V, 36 of 36 runs | tt, ss, ff, 12 samples each | schematic | full-1 |
-| release_untrimmed | 150 to 250 mV | 179.5 to 210.9 mV | tt, ss, ff, 12 samples each | schematic | full-1 |
-| wake_trimmed | 1.07 to 1.13 V | 1.089 to 1.113 V in 48 runs (full-1 stopped ff 70 C sample 3 at its release; with the final guard the ff runs all finish) | tt, ss, ff at 0 and 70 C, 8 samples | schematic | full-1; `signoff sim ... trim --corner ff` |
-| release_trimmed | 150 to 250 mV | 163.3 to 247.0 mV | tt, ss, ff at 0 and 70 C, 8 samples | schematic | as wake_trimmed |
-| cold_start_wake | 0.99 to 1.21 V | 1.095 to 1.124 V | tt, ss at 0, 27, 70 C, 50 nA | schematic | `signoff sim ... coldstart` at tt and ss |
-| cold_start_off | at least 90% | 99.03% at ss, 0 C | tt, ss at 0, 27, 70 C, 50 nA | schematic | as cold_start_wake |
-| cold_start_wake_fast | 0.99 to 1.21 V | 1.096 to 1.111 V | ff at 0, 27, 70 C, 200 nA | schematic | `signoff sim ... coldstart --corner ff` |
-| cold_start_off_fast | at least 90% | 99.97% | ff at 0, 27, 70 C, 200 nA | schematic | as cold_start_wake_fast |
-| function_typical | at least 1 cycle | 1 cycle: wake 1.1045 V at 40.5 s, release 0.8969 V, re-armed | tt, 50 nA | schematic | `signoff sim ... cycle --corner tt` |
-| function | at least 1 cycle | 1 cycle at each corner | tt, ss, ff, 500 nA | schematic | full-1; `signoff sim ... cycle` at tt |
-| clamp | at most 1.32 V | 1.256 V | ff | schematic | full-1 |
-| clamp_stability | at least 45 deg | no figure | all corners, 500 pF and 10 uF, 50 and 500 nA | schematic | full-1 |
-| startup | at most 0.74 V | 0.552 V | ss | schematic | full-1 |
-| wake_delay | at most 100 us | 95.8 us at ss; 78.2 us at tt, 38.6 us at ff | all corners | schematic (extracted row) | `signoff sim ... delay` at each corner |
-| switch_ron | at most 50 Ohm | 39.8 Ohm | ss, 0 C | schematic (extracted row) | full-1 |
-| model_agreement | at most 10 mV | not built | tt, ss | model | full-1 |
+| quiescent | at most 20 nA | 7.43 nA | | tt, 27 C | schematic |
+| quiescent_hot (stretch) | at most 60 nA | 58.3 nA | | ff, 70 C | schematic |
+| wake_untrimmed | 0.99 to 1.21 V | 1.066 V | 1.066 to 1.116 V, 36 runs | ff sample 10 | schematic |
+| release_untrimmed | 150 to 250 mV | 180.8 mV | 180.8 to 209.9 mV | ss sample 7 | schematic |
+| wake_trimmed | 1.07 to 1.13 V | 1.113 V | 1.090 to 1.113 V, 48 runs | tt, 70 C, sample 3 | schematic |
+| release_trimmed | 150 to 250 mV | 247.0 mV | 163.3 to 247.0 mV | ss, 70 C, sample 6 | schematic |
+| cold_start_wake | 0.99 to 1.21 V | 1.124 V | 1.095 to 1.124 V | ss, 70 C, 50 nA | schematic |
+| cold_start_off | at least 90% | 99.03% | 99.03 to 99.98% | ss, 0 C, 50 nA | schematic |
+| cold_start_wake_fast | 0.99 to 1.21 V | 1.111 V | 1.096 to 1.111 V | ff, 0 C, 200 nA | schematic |
+| cold_start_off_fast | at least 90% | 99.97% | 99.97 to 99.98% | ff, 0 C, 200 nA | schematic |
+| function_typical | at least 1 cycle | 1 cycle | | tt, 50 nA | schematic |
+| function | at least 1 cycle | 1 cycle | tt, ss, ff | 500 nA | schematic |
+| clamp | at most 1.32 V | 1.256 V | 1.229 to 1.256 V | ff | schematic |
+| clamp_stability | at least 45 deg | no figure | | all corners | schematic |
+| startup | at most 0.74 V | 0.552 V | 0.478 to 0.552 V | ss, 20 V/s | schematic |
+| wake_delay | at most 100 us | 95.8 us | 38.6 to 95.8 us | ss | schematic (extracted row) |
+| switch_ron | at most 50 Ohm | 39.8 Ohm | | ss, 0 C | schematic (extracted row) |
+| model_agreement | at most 10 mV | not built | | tt, ss | model |
+
+In the 50 nA product cycle at tt (`signoff sim signoff/sourcewake.toml cycle --corner tt`,
+2026-12-24) the store woke at 1.1045 V after 40.5 s of stack charging from 1.0 V, released at
+0.8969 V and re-armed with the switch gate held at storage.
 
 The whole-circuit transients no longer stop. The causes and the repairs are in the design failure
 record (doc/failures.md, section 5). ngspice restarts a failed Newton solve of the kit's MOS models
@@ -133,15 +135,17 @@ all of a corner's runs.
 | trim | ff (0 and 70 C) | 16 | 347 | 90 |
 | coldstart | tt, ss, ff | 6 each | 96, 84, 102 | 30 |
 | cycle | tt (50 and 500 nA) | 2 | 218 | 300 |
-| cycle | ss, ff (50 and 500 nA) | 2 each | 252, 63 (the ff 50 nA run does not wake and ends early) | 300 |
+| cycle | ss, ff (50 and 500 nA) | 2 each | 252, 63 (at ff the 50 nA run does not wake within its 48 s; no row asks it) | 300 |
 | clamp | ss, ff | 1 each | 151, 125 | 30 |
 | delay | tt, ss, ff | 1 each | 115, 93 (alone), 92 | 30 |
-| cycle_hot (record) | tt, 70 C, 50 nA | 1 | about 360 | not budgeted |
+| cycle_hot (record) | tt, 70 C, 50 nA | 1 | not timed (bound 30 minutes) | not budgeted |
 
-The working-tree `signoff run` full-1 took 1839 s of wall time, with records and other runs sharing
-the cores; its clampstab runs each ran to their bound of 3 minutes (now 1 minute), and the delay bench's bound is now 6 minutes, since the ss run took over 3 minutes while 28 other runs shared the cores. The clamp, delay
-and ramp benches are over their budgets: their runs cross the wake at steps of 5 us or less, the
-price of the restart behaviour in section 2. The clean-clone CI time is in the CI log of the commit.
+A working-tree `signoff run` before the last guard change took 1839 s of wall time, with records
+and other runs sharing the cores; its clampstab runs each ran to their bound of 3 minutes (now 1
+minute), and the delay bench's bound is now 6 minutes, since its ss run took over 3 minutes while 28
+other runs shared the cores. The clamp, delay, ramp and trim benches are over their budgets: their
+runs resolve the wake and the release at steps of microseconds, the price of the restart behaviour in
+section 2. The clean-clone `.ci/run` of commit 5cadd64 took 1390 s of wall time.
 
 ## 4 Notes
 

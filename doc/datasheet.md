@@ -54,7 +54,7 @@ divider_step, clamp_dc), run with `signoff sim` while each cell was designed; th
 the driver's are from `signoff sim signoff/sourcewake.toml comparator_trip --corner tt` and the same
 for driver_slow, run on 2026-12-24 on the netlists of this revision. The comparator's trip points are on a
 20 V/s ramp at HALF; its wake delay for a 10 mV step at HALF is 71.6 us. The whole macro draws
-7.33 nA at 1.2 V with EN low (iq bench at tt, row quiescent, same day).
+7.43 nA at 1.2 V with EN low (iq bench at tt, row quiescent, clean-clone CI run of commit 5cadd64).
 
 ## 5 Operation
 
