@@ -5,7 +5,8 @@
 CONFIG   := signoff/sourcewake.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ibias vref divider comparator clamp driver switch
-NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS)) \
+            $(patsubst %,build/xschem/%.lvs.spice,comparator driver switch)
 SIM      := signoff sim $(CONFIG)
 RECORD   := build/records
 
@@ -15,7 +16,8 @@ BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
                  well_junction
 
 .PHONY: all netlist test tcltest signoff run benches records \
-        sweep-kpar product-ramp-hot clamp-codes iq-hot clean
+        sweep-kpar product-ramp-hot clamp-codes iq-hot en-toggle \
+        mismatch photocurrent clean
 all: netlist
 
 # ---------------------------------------------------------------- netlists
@@ -28,18 +30,30 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
 
+# The drawn cells are matched without their wire-load estimates (cparasitic),
+# which the extracted netlist replaces with the drawn wiring.
+build/xschem/%.lvs.spice: build/xschem/%.spice
+	grep -v ' cparasitic ' $< > $@
+
 # ---------------------------------------------------------------- tests
-test: netlist tcltest signoff
+# Every configuration in signoff/ is run, each ending in its own verdict line;
+# a failed one does not stop the others.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlist tcltest ruletest layout rules signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------- benches
 # One bench at the typical corner: make bench-ramp
-bench-%: netlist
+bench-%: netlist layout
 	$(SIM) $* --corner tt
 
 benches: netlist
@@ -73,5 +87,59 @@ iq-hot: netlist
 	@mkdir -p $(RECORD)
 	$(SIM) iq --corner tt --at temp=70 | tee $(RECORD)/iq-hot.txt
 
+# EN taken low and high again at three storage levels
+en-toggle: netlist
+	@mkdir -p $(RECORD)
+	$(SIM) en_toggle --corner tt --at level=0.5,0.95,1.2 | tee $(RECORD)/en-toggle.txt
+
+# 100 fixed seeds of the untrimmed ramp, against the 12 samples in CI
+mismatch: netlist
+	@mkdir -p $(RECORD)
+	$(SIM) ramp --corner tt --samples 100 | tee $(RECORD)/mismatch.txt
+
+# Cold start and cycle at the four photocurrents, both ends of temperature
+photocurrent: netlist
+	@mkdir -p $(RECORD)
+	@for corner in tt ss ff; do \
+	  $(SIM) coldstart --corner $$corner --at temp=0,70 --at iph=50n,100n,200n,500n; \
+	  $(SIM) cycle --corner $$corner --at temp=0,70 --at iph=50n,100n,200n,500n; \
+	done | tee $(RECORD)/photocurrent.txt
+
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout
+# Magic is given the kit's start-up file, so an empty HOME is fine, but it
+# crashes with HOME unset, which then points at the build folder. A script
+# that stops half-way leaves no GDS, which the test catches.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := switch driver comparator
+
+.PHONY: layout layout-png
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	HOME="$${HOME:-$(CURDIR)/build/layout}" \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+# Committed pictures for the datasheet
+layout-png: layout
+	$(or $(PYTHON_EXE),python3) layout/pictures.py $(LAYOUTS)
+
+# ---------------------------------------------------------------- layout rules
+RULES_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: ruletest rules
+ruletest:
+	$(RULES_PYTHON) tests/rules_test.py
+
+rules:
+	$(RULES_PYTHON) layout/rules.py build/layout/comparator.gds \
+	  build/layout/driver.gds build/layout/switch.gds
+
+# Leaf cell pictures for the documents, drawn through a private Xvfb
+cell-pictures:
+	scripts/render_cells.sh

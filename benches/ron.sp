@@ -2,16 +2,22 @@
 * ron.sp  load switch on-resistance at 0.9 V storage
 * ------------------------------------------------------------------------------
 
+.include $ROOT/build/layout/switch_straps.spice
+
 .option method=gear reltol=1e-4
 .param vstore=0.9
 
 * stiff storage, the switch current through its own meter
 vsupply store 0 pwl(0 0 1u {vstore})
-vmeter store switchstore 0
+vmeter store strapin 0
 
 * cells, driver asserted
+* The switch netlist carries no strap resistance, so the figure that its
+* layout script computes is put in series here.
 xdriver store 0 trip enable biasok gate awake driver
-xswitch switchstore 0 gate load switch
+rsource strapin switchstore {switch_source_ohm}
+xswitch switchstore 0 gate switchload switch
+rdrain  switchload load {switch_drain_ohm}
 cawake awake 0 3f
 vinputs inputsource 0 pwl(0 0 1u {vstore})
 rtrip inputsource trip 10k

@@ -164,8 +164,10 @@ each with its repair and the run that covers it.
        breakpoints) holds each step to 0.5 mV of storage and to 20 uV on the
        comparator's pair (LEFT less RIGHT) at their present slopes, so the product's
        40 s charge runs at up to 50 ms a step and the wake still resolves.
-     - ramp bench at tt, ss and ff with 12 mismatch samples; cycle bench at
-       50 and 500 nA; the design failure record, section 5 (Whole circuit)
+     - comparator_slow bench at tt, ss and ff (HALF at 1.4 mV/s through
+       VREF with the driver, switch and electrode as load); ramp bench at
+       tt, ss and ff with 12 mismatch samples; cycle bench at 50 and 500 nA;
+       the design failure record, section 5 (Whole circuit)
    * - R1.2
      - The fast pre-charge stops at the bias start-up when steps are long.
      - critical
@@ -181,3 +183,90 @@ each with its repair and the run that covers it.
      - Removed from the configuration and every deck. The stack-only
        pre-charges now take under 0.1 s of CPU.
      - every bench runs at the default abstol
+   * - R1.4
+     - The leaf cells were device sheets written by Python generators, with
+       every pin joined by a label and no topology a reader can follow.
+     - major
+     - Redrawn by hand in xschem: supply on top, signal flow left to right,
+       stacks as columns, mirrors side by side, each size with its reason.
+       Five cells (switch, divider, clamp, comparator, driver) are redrawn;
+       ibias and vref still come from their generators.
+     - netlists compared device by device with those of the generated
+       sheets (identical); comparator_trip, driver_edge and iq benches give
+       the same figures; ibias and vref open in signoff/pending
+   * - R1.5
+     - clamp_stability had no figure because the whole macro's operating
+       point did not converge.
+     - major
+     - The cause was the kit's MIM series resistor on the driver's NAND
+       stack nodes, which float in DC (design failure record, section 5);
+       those two capacitors are now thick-oxide gate capacitors. The
+       clampstab bench settles the macro in a transient, writes its last
+       point as nodesets, sets the bench current beside the stack from the
+       draw of a copy held at 1.2 V so that the shunt sinks exactly {iph},
+       and breaks the loop at the storage pin.
+     - clamp_stability at tt, ss and ff, 500 pF and 10 uF, 50 and 500 nA
+   * - R1.6
+     - GATE rose 2.4 mV after the wake at ss, 0 C, where the 5 Ohm ramp
+       source dips storage by up to 0.1 V as the electrode connects.
+     - minor
+     - Traced on this cut: storage dips 48 to 62 mV and GATE stays below
+       6 uV until the release in all 12 samples; no chatter remains.
+     - ramp deck at ss, 0 C, samples 1 to 12, with GATE, TRIP, HALF and
+       VREF saved (design failure record, section 5)
+
+4 Second round: corners, layout and model
+=========================================
+
+The plan for the corners, the drawn core and the model was reviewed in the
+same way after the first transistor cut. The table below gives each finding
+with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - A model whose threshold is taken from the whole-macro ramp that it is
+       then compared with agrees by construction, and no circuit fault moves
+       the error.
+     - high
+     - The model's threshold and hysteresis come from the block benches
+       (VREF at the chosen code, the divider's ratio, the comparator's trip
+       points with AWAKE low and high) and are compared with the ramp.
+     - model_agreement at tt and ss; the model fault (not built yet, listed
+       in signoff/pending)
+   * - DR11
+     - The models configuration has no DRC or LVS, so a miswired drawn block
+       simulates quietly.
+     - high
+     - `make test` runs `signoff run` on every configuration in signoff/,
+       and CI fails unless each verdict is PASS or OPEN.
+     - the CI log, one verdict for each configuration; the layout fault
+   * - DR12
+     - A capacitance-only extraction leaves the switch's straps out of its
+       on-resistance.
+     - high
+     - The switch's layout script prints the strap resistance from squares
+       and the kit's sheet resistance, and the ron benches put it in series.
+     - switch_ron on the extracted switch, ss, 0 C
+   * - DR13
+     - At ff, 70 C and 50 nA the stack alone gives less than the macro draws,
+       so the clamp loop has nothing to regulate.
+     - medium
+     - The stack stays on storage as source impedance and a bench current
+       beside it, set from the draw measured in the same deck, makes the
+       shunt sink exactly {iph}.
+     - clamp_stability at every corner (shunt_na printed beside pm_deg)
+   * - DR14
+     - The 100 nA photocurrent and the well fraction were never run.
+     - medium
+     - Recorded make runs of the cold start and the cycle at 50, 100, 200
+       and 500 nA, and of the stack over kpar 0 to 0.3.
+     - `make sweep-kpar` (recorded); `make photocurrent` (not run yet,
+       listed in signoff/pending)

@@ -65,4 +65,6 @@ present state. Figures name the bench that showed them; all are on the schematic
 | With the guard on LEFT alone, the trimmed ramp of ff, 70 C, sample 3 still stopped at its release (51.3 ms, 0.91 V; working-tree signoff run of 2026-12-24). | At the release RIGHT carries the regeneration and LEFT barely moves, so the guard let 2 us steps meet RIGHT's fall. | The guard reads LEFT less RIGHT; that run then finishes, and the 16 ff trim runs and the ramps at tt and ss finish. |
 | On a cold start at 0 C the switch gate fell to 55% of storage near 0.2 V (tt, 50 nA) and to 1% at 200 nA, so the switch was half on before the bias ran. | At low storage only the driver's M21 (0.3/1 um) held HOLD at storage; in subthreshold at 0 C it could not follow the ramp, so AWAKE followed storage up through M15 and the 1 um pull-down pulled GATE down. GATE's own pull-up (0.3/2 um) also lagged a 200 nA ramp. | M21 is 2/0.13 um and M17 1/0.5 um: HOLD and GATE now follow storage from 0.1 V. Both conduct only while their gates are low (bias not yet up, or asleep), so the awake draw is unchanged. The tt cold start holds GATE at 99.5% of storage or more at 0, 27 and 70 C. |
 | Open: at ss, 0 C a 900 V/s pre-charge (the delay bench's first quick charge) woke the macro at 0.875 V of storage and held it awake. | BIAS_OK rose about 1 ms after the bias core, while VREF was still at 0.25 V and HALF above it, so TRIP, EN and BIAS_OK were all high; the hold then kept the comparator awake. The plan asks BIAS_OK to rise only after VREF and the comparator hold TRIP low, and at this pace it does not. Ramps of 90 V/s or less (ramp, delay, cold start at 50 and 200 nA) are not affected. | The delay bench now pre-charges at 90 V/s, as the ramp bench does. The circuit fix (BIAS_OK held until TRIP is low) is open and listed in signoff/pending. |
-| The whole macro's operating point does not converge for the loop analysis (clampstab bench) or from a held storage level. | Gmin and source stepping fail, and ngspice falls back to a transient operating point that ignores the held level. | Open; the block-level clamp_loop bench stands in. |
+| The whole macro's operating point did not converge for the loop analysis (clampstab bench), from a held storage level or from nodesets taken at the end of a settled transient. | Bisected on operating points of single blocks at 1.2 V: the driver alone failed, and it converged with plain capacitors in place of its MIMs, or with only the MIMs on the NAND's stack nodes (STACK1, STACK2) left out. The kit's cap_cmim has 55 mOhm in series with its plate, and a stack node between off devices has femtosiemens to anything else, so the node pair is singular to the solver's precision in DC. In a transient the capacitor's own conductance hides it. | The two stack capacitors are now thick-oxide PMOS gate capacitors (2 um x 3 um, body and channel on storage), which hold a stack node in a transient as before and add no DC path. The macro's operating point at 1.2 V then converges from nodesets, and the clampstab bench (a settled transient whose last point becomes nodesets, then the operating point and the loop gain) gives 59.0 to 90 degrees at tt (`signoff sim ... clampstab --corner tt`, 2026-12-24). |
+| The first clampstab operating points gave a 9.9 uA draw. | The copy of the macro that measures the draw was held by a ramp whose value at time zero, the one an operating point takes, is 0 V. | The copy is held by a DC source at 1.2 V in the loop deck. |
+| The design review of the first cut saw GATE rise 2.4 mV after the wake at ss, 0 C on the ramp bench and asked whether the release chatters. | In that cut TRIP crawled with the input, so the driver saw a slow edge. The ramp bench's 5 Ohm source lets the electrode's inrush pull storage down at the wake. | Traced on this cut with the ramp deck at ss, 0 C, samples 1 to 12 (ngspice runs of 2026-12-24 with GATE, TRIP, HALF and VREF saved): storage dips to 1.052 to 1.067 V at the wake (48 to 62 mV), GATE stays at or below 5.7 uV from 20 us after the wake until the release, and the release comes 180.8 to 196.2 mV below the wake. No chatter remains; the regenerating comparator and its 100 mV awake hysteresis at HALF hold through the dip. |
