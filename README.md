@@ -57,37 +57,76 @@ everything that failed is on the list in signoff/pending, which CI prints.
 
 ## 2 Results
 
-The table below holds every locked row of the specification with its limit and its worst figure. All
-figures are from the transistor schematics in ngspice (no layout is drawn yet, and the model is not
-written yet). They come from the clean-clone `.ci/run` of commit 5cadd64 on 2026-12-24 (empty HOME,
-CI=true; 1390 s of wall time on 8 cores, SIGNOFF OPEN, the start-up fault caught, 21 of 21 Tcl
-tests passed), whose `signoff run` judged every row; this revision changes only the text of the
-README and the datasheet. A row without a pass stands in signoff/pending with its reason.
+The table below holds every locked row of the specification with its limit and its worst figure.
+The figures come from the clean-clone `.ci/run` of commit ca586c9 on 2026-12-24 (empty HOME,
+CI=true; 1962 s of wall time on 8 cores, with other runs sharing the cores for part of it), whose
+`make test` passed 30 of 30 Tcl tests and 36 of 36 tests of the rule script, found no rule
+violation, and ended SIGNOFF OPEN for sourcewake (the start-up fault caught) and comparator, and
+SIGNOFF PASS for driver and switch. This revision changes only the text of the README, the
+datasheet and the design records. The View column says which netlists each row simulated: the
+switch and driver are extracted (capacitance, with the switch's strap resistance in series), the
+other blocks schematic. A row without a pass stands in signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Range over the runs | Where the worst is | View |
 |---|---|---|---|---|---|
-| quiescent | at most 20 nA | 7.43 nA | | tt, 27 C | schematic |
-| quiescent_hot (stretch) | at most 60 nA | 58.3 nA | | ff, 70 C | schematic |
-| wake_untrimmed | 0.99 to 1.21 V | 1.066 V | 1.066 to 1.116 V, 36 runs | ff sample 10 | schematic |
-| release_untrimmed | 150 to 250 mV | 180.8 mV | 180.8 to 209.9 mV | ss sample 7 | schematic |
-| wake_trimmed | 1.07 to 1.13 V | 1.113 V | 1.090 to 1.113 V, 48 runs | tt, 70 C, sample 3 | schematic |
-| release_trimmed | 150 to 250 mV | 247.0 mV | 163.3 to 247.0 mV | ss, 70 C, sample 6 | schematic |
-| cold_start_wake | 0.99 to 1.21 V | 1.124 V | 1.095 to 1.124 V | ss, 70 C, 50 nA | schematic |
-| cold_start_off | at least 90% | 99.03% | 99.03 to 99.98% | ss, 0 C, 50 nA | schematic |
-| cold_start_wake_fast | 0.99 to 1.21 V | 1.111 V | 1.096 to 1.111 V | ff, 0 C, 200 nA | schematic |
-| cold_start_off_fast | at least 90% | 99.97% | 99.97 to 99.98% | ff, 0 C, 200 nA | schematic |
-| function_typical | at least 1 cycle | 1 cycle | | tt, 50 nA | schematic |
-| function | at least 1 cycle | 1 cycle | tt, ss, ff | 500 nA | schematic |
-| clamp | at most 1.32 V | 1.256 V | 1.229 to 1.256 V | ff | schematic |
-| clamp_stability | at least 45 deg | no figure | | all corners | schematic |
-| startup | at most 0.74 V | 0.552 V | 0.478 to 0.552 V | ss, 20 V/s | schematic |
-| wake_delay | at most 100 us | 95.8 us | 38.6 to 95.8 us | ss | schematic (extracted row) |
-| switch_ron | at most 50 Ohm | 39.8 Ohm | | ss, 0 C | schematic (extracted row) |
+| quiescent | at most 20 nA | 7.34 nA | | tt, 27 C | schematic, switch and driver extracted |
+| quiescent_hot (stretch) | at most 60 nA | 57.9 nA | | ff, 70 C | schematic, switch and driver extracted |
+| wake_untrimmed | 0.99 to 1.21 V | 1.074 V | 1.074 to 1.117 V, 36 runs | ff sample 7 | schematic, switch and driver extracted |
+| release_untrimmed | 150 to 250 mV | 181.9 mV | 181.9 to 210.1 mV | ss sample 7 | schematic, switch and driver extracted |
+| wake_trimmed | 1.07 to 1.13 V | 1.113 V | 1.090 to 1.113 V, 48 runs | tt, 70 C, sample 3 | schematic, switch and driver extracted |
+| release_trimmed | 150 to 250 mV | 247.1 mV | 163.3 to 247.1 mV | ss, 70 C, sample 6 | schematic, switch and driver extracted |
+| cold_start_wake | 0.99 to 1.21 V | 1.124 V | 1.095 to 1.124 V | ss, 70 C, 50 nA | schematic, switch and driver extracted |
+| cold_start_off | at least 90% | 98.97% | 98.97 to 99.98% | ss, 0 C, 50 nA | schematic, switch and driver extracted |
+| cold_start_wake_fast | 0.99 to 1.21 V | 1.110 V | 1.096 to 1.110 V | ff, 0 C, 200 nA | schematic, switch and driver extracted |
+| cold_start_off_fast | at least 90% | 99.98% | 99.98 to 99.99% | ff, 0 C, 200 nA | schematic, switch and driver extracted |
+| function_typical | at least 1 cycle | 1 cycle | | tt, 50 nA | schematic, switch and driver extracted |
+| function | at least 1 cycle | 1 cycle | tt, ss, ff | 500 nA | schematic, switch and driver extracted |
+| clamp | at most 1.32 V | 1.256 V | 1.229 to 1.256 V | ff | schematic, switch and driver extracted |
+| clamp_stability | at least 45 deg | 59.0 deg | 59.0 to 90.7 deg, 12 runs | tt, 500 pF, 500 nA | schematic, switch and driver extracted |
+| startup | at most 0.74 V | 0.552 V | 0.478 to 0.552 V | ss, 20 V/s | schematic (current reference) |
+| wake_delay | at most 100 us | 96.6 us | 39.1 to 96.6 us | ss | driver and switch extracted, comparator schematic (extracted row) |
+| switch_ron | at most 50 Ohm | 41.6 Ohm | | ss, 0 C | extracted |
 | model_agreement | at most 10 mV | not built | | tt, ss | model |
 
 In the 50 nA product cycle at tt (`signoff sim signoff/sourcewake.toml cycle --corner tt`,
 2026-12-24) the store woke at 1.1045 V after 40.5 s of stack charging from 1.0 V, released at
 0.8969 V and re-armed with the switch gate held at storage.
+
+The comparator regenerates within about 2 mV of the crossing at the product's slope. The
+comparator_slow bench drives it with the driver, switch and electrode as its load, HALF (from the
+divider) rising through VREF at 1.4 mV/s with storage at 2.8 mV/s, and prints the following
+(`signoff sim signoff/sourcewake.toml comparator_slow --corner C`, 2026-12-24, schematic). The
+dwell is the time TRIP spends between 10% and 90% of storage; the edge falls within one or two
+time steps of the step guard, so it reads 10 us or less. The driver draws no through-current while
+TRIP creeps below 10%; over the edge itself it draws a peak of microamps for nanoseconds as it snaps
+and pulls the switch gate down, about 1 pC in all, which is 0.1 uV on the 10 uF store.
+
+| Corner | Overdrive where TRIP starts its edge | Overdrive where TRIP completes it | TRIP between 10% and 90% | Driver creep below 10% | Driver peak and charge over the edge |
+|---|---|---|---|---|---|
+| tt, 27 C | +1.76 mV | +1.75 mV | 10 us or less | 0.001 nA | 22.6 uA, 0.98 pC |
+| ss, 0 C | +2.22 mV | +2.22 mV | 10 us or less | 0.0004 nA | 7.4 uA, 0.50 pC |
+| ff, 70 C | -0.77 mV | -0.77 mV | under one time step | 0.007 nA | 51.2 uA, 2.96 pC |
+
+The clamp loop is judged on the whole macro (clampstab bench, a Tcl command bench). The macro is
+settled in a transient, the last point is written as nodesets, the operating point is solved from
+them with the stack on storage and a bench current beside it set from the draw of a copy of the
+macro held at 1.2 V, so that the shunt sinks exactly {iph}, and the loop is broken at the storage
+pin. The macro's operating point had not converged before because the driver's NAND stack nodes,
+which float in DC, carried MIM capacitors whose series resistor leaves that node pair singular to
+the solver; they are now thick-oxide gate capacitors (design failure record, section 5). The
+working-tree runs of 2026-12-24 (`signoff sim ... clampstab --corner C`) gave a phase margin of 59.0
+to 90 degrees at tt, 60.7 to 90.1 at ss and 73.0 to 90.1 at ff, the least with 500 pF at 500 nA
+(tt) and the most with 10 uF, where the store's pole dominates.
+
+EN was taken low and high again at 0.5, 0.95 and 1.2 V of storage (en_toggle bench, `make
+en-toggle`, tt, 2026-12-24, before the driver's stack capacitors changed). While EN was low the switch gate stayed at 100% of storage at every
+level, including 1.2 V, where the macro had been awake; after EN rose the macro woke at 1.1098 V
+on the ramp from 0.5 and 0.95 V, and at 1.2 V it woke 3.9 us after EN.
+
+The release chatter that the design review saw at ss, 0 C on the ramp bench is gone: with GATE,
+TRIP, HALF and VREF saved on all 12 samples (ramp deck at ss, 0 C, 2026-12-24, before the driver's
+stack capacitors changed), storage dips 48 to 62 mV through the 5 Ohm source as the electrode
+connects, and GATE stays below 6 uV from 20 us after the wake until the release.
 
 The whole-circuit transients no longer stop. The causes and the repairs are in the design failure
 record (doc/failures.md, section 5). ngspice restarts a failed Newton solve of the kit's MOS models
@@ -151,7 +190,10 @@ and other runs sharing the cores; its clampstab runs each ran to their bound of 
 minute), and the delay bench's bound is now 6 minutes, since its ss run took over 3 minutes while 28
 other runs shared the cores. The clamp, delay, ramp and trim benches are over their budgets: their
 runs resolve the wake and the release at steps of microseconds, the price of the restart behaviour in
-section 2. The clean-clone `.ci/run` of commit 5cadd64 took 1390 s of wall time.
+section 2. The clean-clone `.ci/run` of commit 5cadd64 took 1390 s of wall time. That of commit ca586c9, which
+adds the three analog configurations, the layouts, the rule script and twelve whole-macro clampstab
+runs, took 1962 s, two minutes over the 30 minutes that CI aims at, while other runs shared the
+cores for its first minutes; the analog configurations take under a minute each.
 
 ## 4 Notes
 
@@ -185,13 +227,13 @@ A B B A with dummies tied to VSS.
 
 Each drawn cell has a configuration of kind analog in signoff/, with DRC in the kit's KLayout deck,
 LVS by Magic and Netgen, and one row on that cell alone, simulated on its extracted netlist. The
-figures below are from `signoff run signoff/CELL.toml` on 2026-12-24.
+figures below are from the clean-clone `.ci/run` of commit ca586c9 (2026-12-24).
 
 | Cell | Area (um2) | Row | Limit | Figure (extracted) |
 |---|---|---|---|---|
 | switch | 349.6 | switch_ron_block, ss, 0 C, 0.9 V | at most 50 Ohm | 41.6 Ohm |
-| driver | 4079.4 | driver_fall_block, GATE 90% to 10%, ss, 0 C, 1.0 V | at most 50 ns | met (21.0 ns on the first drawing) |
-| comparator | 1419.2 | comparator_delay_block, 10 mV overdrive | at most 50 us (wake delay share) | 88.9 us tt, 107.0 us ss, 39.4 us ff (open) |
+| driver | 4079.4 | driver_fall_block, GATE 90% to 10%, ss, 0 C, 1.0 V | at most 50 ns | 20 ns |
+| comparator | 1513.8 | comparator_delay_block, 10 mV overdrive | at most 50 us (wake delay share) | 39.4 to 107.0 us, 107.0 us at ss (open) |
 
 The comparator misses its share of the wake delay on its schematic too (71.9, 86.1 and 31.4 us), so
 it stays a schematic block in the models configuration, where wake_delay with the extracted

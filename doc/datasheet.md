@@ -6,8 +6,9 @@ sourcewake connects an electrode load to a photodiode-charged store once the sto
 disconnects it 200 mV lower. It has no supply other than the store. A halving divider of identical
 diode-connected PMOS is compared with a trimmed MOS reference, so the threshold is a ratio of like
 devices and one reference. A shunt clamp on the untrimmed reference core caps the store above 1.22 V.
-This revision is the second transistor cut on schematics; its results and open items are in the
-README, section 2, and in signoff/pending.
+This revision is the third cut: the switch and driver are drawn and simulated from their extracted
+netlists, the other blocks from their schematics. Its results and open items are in the README,
+sections 2 and 5, and in signoff/pending.
 
 ## 2 Pins
 
@@ -33,7 +34,7 @@ Figures are given at the conditions below unless a table says otherwise.
 | Storage | 1.2 V for static figures |
 | Photocurrent | 50 nA per cell, kpar = 0.1 (clamp: 500 nA, kpar = 0) |
 | Trim code | 8 |
-| View | schematic with estimated wire loads |
+| View | schematic with estimated wire loads; switch and driver extracted (capacitance, with the switch's strap resistance in series) where a row says so |
 
 ## 4 Blocks
 
@@ -46,7 +47,7 @@ The macro contains seven leaf cells, wired by cells/sourcewake.spice.
 | divider | four diode-connected PMOS in their own wells, balanced by MIM capacitors | 0.25 nA |
 | comparator | NMOS pair into a cross-coupled load that regenerates 5.7 mV above VREF at HALF (5.5 mV below on the way down while asleep), a 42-unit hold that moves the falling trip to 99 mV below VREF while AWAKE, ratioed output stage | 4.52 nA |
 | clamp | 1:7 pair onset at VREF0 + 60 mV, linearised HV shunt | 1.29 nA |
-| driver | HV NAND and inverter stages at nanoamps with MIM-loaded nodes, LV last stage; until BIAS_OK rises a 2/0.13 um PMOS holds HOLD and an 8/0.13 um pull-up holds GATE at storage from 0.2 V of storage | 0.60 nA at 1.32 V (driver_slow, before BIAS_OK) |
+| driver | HV NAND and inverter stages at nanoamps with MIM-loaded nodes and thick-oxide gate capacitors on the NAND's stack nodes, LV last stage; until BIAS_OK rises a 2/0.13 um PMOS holds HOLD and an 8/0.13 um pull-up holds GATE at storage from 0.2 V of storage | 0.60 nA at 1.32 V (driver_slow, before BIAS_OK) |
 | switch | LV PMOS, 190 um / 0.3 um in 40 fingers | 1.09 nA leakage |
 
 The block draws are from the block benches at the typical corner (ibias_current, vref_code,
@@ -63,3 +64,16 @@ decides. At 1.10 V TRIP snaps high, GATE falls and AWAKE lowers the comparator's
 HALF. The store then discharges into the electrode until 0.90 V, where TRIP falls and GATE returns to
 VSTORE. EN low at any time opens the switch. Above 1.22 V the clamp shunts the surplus photocurrent
 whatever EN is.
+
+## 6 Pictures
+
+The comparator and the driver as drawn in xschem (doc/cells/comparator.png, doc/cells/driver.png)
+and the drawn switch, driver and comparator (doc/layout/CELL.png) show the circuits behind the
+figures above. The pictures are generated from the sources by `make cell-pictures` and
+`make layout-png`.
+
+![comparator](cells/comparator.png)
+
+![driver](cells/driver.png)
+
+![switch layout](layout/switch.png)

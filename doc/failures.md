@@ -34,6 +34,7 @@ present state. Figures name the bench that showed them; all are on the schematic
 | The first arming latch armed itself during power-up and disarmed at the wake at ff. | Thin-oxide NMOS leakage beat the capacitive start state and the half-unit pull-up. | Thick-oxide devices for every part of the latch that must stay off. |
 | The run stopped at the arming instant. | DECIDE, with 1 fF, rose almost at once as VREF crossed HALF. | A 13 fF MIM on DECIDE; it raises the delay at 10 mV overdrive from 40 us to 70.6 us (comparator_trip bench). |
 | HALF is 1.73 mV off at 0.5 V of storage at ss, 0 C (aim 1 mV). | The stack carries only femtoamps there, so a 1% capacitor mismatch decays over seconds. | Open. |
+| The drawn comparator takes 88.9 us (tt), 107.0 us (ss) and 39.4 us (ff) from a 10 mV step at HALF to TRIP, against a 50 us share of the wake delay; with it extracted, wake_delay reads 115.5 us at ss (limit 100 us). | The schematic already takes 71.9, 86.1 and 31.4 us, with no wire load on LEFT, RIGHT, ASLEEP or TRIP; the drawn wiring adds about 13 us on LEFT and RIGHT and 10 us on ASLEEP and TRIP at ss (an extracted netlist with its wiring capacitance removed, comparator_delay_block bench). Reordering the channel tracks gained 3 us. | Open: more regeneration current or less capacitance on the pair and the output stage. The comparator stays a schematic block in the models configuration meanwhile. |
 
 ## 4 Driver, switch and clamp
 
