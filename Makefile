@@ -56,49 +56,49 @@ signoff: netlist layout
 bench-%: netlist layout
 	$(SIM) $* --corner tt
 
-benches: netlist
+benches: netlist layout
 	@for bench in $(ROW_BENCHES) $(BLOCK_BENCHES); do \
 	  $(SIM) $$bench --corner tt || exit 1; \
 	done
 
 # Product cycle on the 10 uF store at 50 nA, typical corner
-run: netlist
+run: netlist layout
 	$(SIM) cycle --corner tt --at iph=50n
 
 # ---------------------------------------------------------------- recorded runs
 # Longer sweeps outside CI; each leaves its output in build/records/.
 records: sweep-kpar product-ramp-hot clamp-codes iq-hot
 
-sweep-kpar: netlist
+sweep-kpar: netlist layout
 	@mkdir -p $(RECORD)
 	$(SIM) pvcell --corner tt --at temp=27,70 --at kpar=0,0.1,0.2,0.3 \
 	  | tee $(RECORD)/sweep-kpar.txt
 
-product-ramp-hot: netlist
+product-ramp-hot: netlist layout
 	@mkdir -p $(RECORD)
 	$(SIM) cycle_hot --corner tt --at temp=70 --at iph=50n --at length=200 | tee $(RECORD)/product-ramp-hot.txt
 
-clamp-codes: netlist
+clamp-codes: netlist layout
 	@mkdir -p $(RECORD)
 	$(SIM) clamp --corner tt --at code=0,15 | tee $(RECORD)/clamp-codes.txt
 	$(SIM) clamp --corner ff --at code=0,15 | tee -a $(RECORD)/clamp-codes.txt
 
-iq-hot: netlist
+iq-hot: netlist layout
 	@mkdir -p $(RECORD)
 	$(SIM) iq --corner tt --at temp=70 | tee $(RECORD)/iq-hot.txt
 
 # EN taken low and high again at three storage levels
-en-toggle: netlist
+en-toggle: netlist layout
 	@mkdir -p $(RECORD)
 	$(SIM) en_toggle --corner tt --at level=0.5,0.95,1.2 | tee $(RECORD)/en-toggle.txt
 
 # 100 fixed seeds of the untrimmed ramp, against the 12 samples in CI
-mismatch: netlist
+mismatch: netlist layout
 	@mkdir -p $(RECORD)
 	$(SIM) ramp --corner tt --samples 100 | tee $(RECORD)/mismatch.txt
 
 # Cold start and cycle at the four photocurrents, both ends of temperature
-photocurrent: netlist
+photocurrent: netlist layout
 	@mkdir -p $(RECORD)
 	@for corner in tt ss ff; do \
 	  $(SIM) coldstart --corner $$corner --at temp=0,70 --at iph=50n,100n,200n,500n; \
