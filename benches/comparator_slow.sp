@@ -24,12 +24,12 @@ ven      enable 0 PWL(0 0 {vstart/90} {vstart})
 * ---------------------------------------------------------------- blocks
 * The driver has its own meter, so its through-current is read apart from
 * the rest of the draw.
-xbias    vs 0 pbias nbias biasok ibias
-xref     vs 0 pbias nbias t3 t2 t1 t0 vref vref0 vref
+xbias    vs 0 pbias nbias biasok reset ibias
+xref     vs 0 pbias nbias t3 t2 t1 t0 vref vref0 arm vref
 xdivider vs 0 half divider
 xcomp    vs 0 half vref awake pbias nbias trip comparator
 vmeter   vs drvstore 0
-xdriver  drvstore 0 trip enable biasok gate awake driver
+xdriver  drvstore 0 trip enable biasok reset pbias gate awake arm driver
 xswitch  vs 0 gate load switch
 xload    load 0 electrode
 

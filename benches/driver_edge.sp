@@ -9,8 +9,15 @@ vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply store 5
 vmeter store drvstore 0
 
+* ---------------------------------------------------------------- bias
+* One bias unit from its own bench supply, as the current reference gives it;
+* the driver's arming timer and latch run from it.
+vbench  bench 0 pwl(0 0 1u {vdd})
+ipbias  pbias 0 1n
+xpdiode pbias pbias bench bench sg13_lv_pmos w=1u l=10u ng=1 m=1
+
 * cells, the gate meter splits the switch gate leakage from the driver draw
-xdriver drvstore 0 trip enable biasok gate awake driver
+xdriver drvstore 0 trip enable biasok reset pbias gate awake arm driver
 xswitch store 0 switchgate load switch
 vgatemeter gate switchgate 0
 
@@ -28,6 +35,8 @@ venable enablesource 0 {vdd}
 renable enablesource enable 10k
 vbiasok biasoksource 0 {vdd}
 rbiasok biasoksource biasok 10k
+rreset reset 0 10k
+carm arm 0 10f
 
 .save v(store) v(gate) v(trip) i(vmeter) i(vgatemeter)
 .tran 1u 5m 0 1u

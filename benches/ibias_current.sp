@@ -10,7 +10,7 @@ rsupply supply vstore 5
 cstore vstore 0 100p
 vdraw vstore cellstore 0
 
-xbias cellstore 0 pbias nbias bias_ok ibias
+xbias cellstore 0 pbias nbias bias_ok reset ibias
 
 * PBIAS loads of the macro: the vref quarter stack into its HV diode
 xpstack1 pstack1 pbias vstore vstore sg13_lv_pmos w=1u l=10u ng=1

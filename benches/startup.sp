@@ -9,14 +9,24 @@
 vsupply supply 0 pwl(0 0 {1.2/ramp} 1.2)
 rsupply supply vstore 5
 
-xbias vstore 0 pbias nbias bias_ok ibias
+xbias vstore 0 pbias nbias bias_ok reset ibias
 
-* PBIAS loads of the macro: the vref quarter stack into its HV diode
+* PBIAS loads of the macro: the vref quarter stack into its HV diode, the
+* anchor boost, the driver timer unit and the arming latch quarter stack
 xpstack1 pstack1 pbias vstore vstore sg13_lv_pmos w=1u l=10u ng=1
 xpstack2 pstack2 pbias pstack1 vstore sg13_lv_pmos w=1u l=10u ng=1
 xpstack3 pstack3 pbias pstack2 vstore sg13_lv_pmos w=1u l=10u ng=1
 xpstack4 anchor pbias pstack3 vstore sg13_lv_pmos w=1u l=10u ng=1
 xanchor anchor anchor 0 0 sg13_hv_nmos w=0.2u l=40u ng=1
+xboost boost pbias vstore vstore sg13_lv_pmos w=1u l=10u ng=1
+xboostsw anchor 0 boost vstore sg13_lv_pmos w=0.5u l=0.5u ng=1
+xtimer timer pbias vstore vstore sg13_lv_pmos w=1u l=10u ng=1
+ctimer timer 0 0.5p
+xdstack1 dstack1 pbias vstore vstore sg13_lv_pmos w=1u l=10u ng=1
+xdstack2 dstack2 pbias dstack1 vstore sg13_lv_pmos w=1u l=10u ng=1
+xdstack3 dstack3 pbias dstack2 vstore sg13_lv_pmos w=1u l=10u ng=1
+xdstack4 det pbias dstack3 vstore sg13_lv_pmos w=1u l=10u ng=1
+xdet det det 0 0 sg13_hv_nmos w=0.2u l=40u ng=1
 xwpbias pbias 0 cparasitic C=12f
 
 * NBIAS loads of the comparator and clamp, seventeen with the metered unit
@@ -31,6 +41,7 @@ xnunit nload nbias 0 0 sg13_lv_nmos w=1u l=10u ng=1
 
 * driver gate
 cbias_ok bias_ok 0 2f
+creset reset 0 2f
 
 .save v(vstore) v(bias_ok) i(vpunit)
 * 2 mV of storage a step on the ramp, and at most 0.5 ms, so that a core

@@ -9,7 +9,7 @@ vsupply supply 0 pwl(0 0 20m {vdd})
 rsupply supply vstore 5
 cstore vstore 0 100p
 
-xbias vstore 0 pbias nbias bias_ok ibias
+xbias vstore 0 pbias nbias bias_ok reset ibias
 
 * trim levels through 10 kOhm
 rhigh vstore high 10k
@@ -17,11 +17,11 @@ rlow low 0 10k
 
 * codes 0, 4, 8, 12 and 15, pins TRIM3 to TRIM0
 vdraw vstore refstore 0
-xcode8 refstore 0 pbias nbias high low low low ref8 ref0 vref
-xcode0 vstore 0 pbias nbias low low low low ref0code unused0 vref
-xcode4 vstore 0 pbias nbias low high low low ref4 unused4 vref
-xcode12 vstore 0 pbias nbias high high low low ref12 unused12 vref
-xcode15 vstore 0 pbias nbias high high high high ref15 unused15 vref
+xcode8 refstore 0 pbias nbias high low low low ref8 ref0 high vref
+xcode0 vstore 0 pbias nbias low low low low ref0code unused0 high vref
+xcode4 vstore 0 pbias nbias low high low low ref4 unused4 high vref
+xcode12 vstore 0 pbias nbias high high low low ref12 unused12 high vref
+xcode15 vstore 0 pbias nbias high high high high ref15 unused15 high vref
 
 * comparator and clamp inputs
 cref8 ref8 0 50f

@@ -9,12 +9,12 @@ vsupply supply 0 pwl(0 0 0.66 1.32)
 rsupply supply vstore 5
 cstore vstore 0 100p
 
-xbias vstore 0 pbias nbias bias_ok ibias
+xbias vstore 0 pbias nbias bias_ok reset ibias
 
 * code 8 through 10 kOhm
 rhigh vstore high 10k
 rlow low 0 10k
-xref vstore 0 pbias nbias high low low low ref ref0 vref
+xref vstore 0 pbias nbias high low low low ref ref0 high vref
 
 * comparator and clamp inputs
 cref ref 0 50f

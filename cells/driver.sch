@@ -11,6 +11,9 @@ T {------------------------------------------------------------
 driver.sch  switch gate driver with enable interlock
 ------------------------------------------------------------} -500 -660 0 0 0.3 0.3 {}
 T {enable NAND} 0 -550 0 0 0.25 0.25 {}
+T {arming timer} -300 250 0 0 0.25 0.25 {}
+T {arming latch} 240 250 0 0 0.25 0.25 {}
+T {unarmed holds} 1100 250 0 0 0.25 0.25 {}
 T {inverter and buffer} 640 -550 0 0 0.25 0.25 {}
 T {predriver and output} 1300 -550 0 0 0.25 0.25 {}
 T {MIM capacitors set every switching edge to microseconds rather than the nanoseconds of a few femtofarads.} -400 170 0 0 0.2 0.2 {}
@@ -46,7 +49,8 @@ N -60 -380 -20 -380 {lab=TRIP}
 N -60 -380 -60 -220 {lab=TRIP}
 N -60 -220 180 -220 {lab=TRIP}
 N -500 -120 180 -120 {lab=EN}
-N -500 -20 180 -20 {lab=BIAS_OK}
+N 100 -20 180 -20 {lab=ARM}
+C {lab_pin.sym} 100 -20 0 0 {name=l98 lab=ARM}
 N 20 -500 20 -410 {lab=VSTORE}
 N 20 -410 20 -380 {lab=VSTORE}
 N 220 -500 220 -410 {lab=VSTORE}
@@ -134,8 +138,8 @@ C {lab_wire.sym} 1000 -300 0 0 {name=l3 lab=HOLD}
 C {lab_wire.sym} 220 -170 0 0 {name=l4 lab=STACK1}
 C {lab_wire.sym} 220 -70 0 0 {name=l5 lab=STACK2}
 C {lab_pin.sym} 180 -380 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 380 -380 0 0 {name=l7 lab=BIAS_OK}
-C {lab_pin.sym} 1060 -380 0 0 {name=l8 lab=BIAS_OK}
+C {lab_pin.sym} 380 -380 0 0 {name=l7 lab=ARM}
+C {lab_pin.sym} 1060 -380 0 0 {name=l8 lab=ARM}
 C {lab_pin.sym} 310 -220 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 310 -120 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} -400 50 0 0 {name=l11 lab=TRIP}
@@ -157,8 +161,8 @@ long for nA crossover} 440 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -220 0 0 {name=M4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -120 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -20 0 0 {name=M6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M4 to M6, NAND stack
-three in series} 330 -60 0 0 0.2 0.2 {}
+T {M4 to M6, NAND stack of
+TRIP, EN and ARM} 330 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -380 0 0 {name=M7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {HV long, limits crossover
 one device, so no node
@@ -180,7 +184,7 @@ T {predriver
 pull-down} 1340 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -380 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds HOLD at storage until
-bias runs, from 0.1 V at 0 C} 1110 -480 0 0 0.2 0.2 {}
+armed, from 0.1 V at 0 C} 1110 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -380 0 0 {name=M17 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pull-up, keeps GATE above 90% of storage
 on a cold ramp from 0.2 V, ss 0 C} 1600 -480 0 0 0.2 0.2 {}
@@ -200,8 +204,8 @@ C {sg13g2_pr/cap_cmim.sym} 360 80 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=
 T {about 220 fF} 375 115 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 80 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 T {about 220 fF} 535 115 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 80 0 0 {name=C6 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {about 100 fF} 795 115 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 80 0 0 {name=C6 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {about 25 fF} 795 115 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 80 0 0 {name=C7 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 T {about 100 fF} 1055 115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 50 0 0 {name=M22 l=3u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -215,3 +219,144 @@ C {lab_pin.sym} 1500 20 0 1 {name=l93 lab=VSTORE}
 C {lab_pin.sym} 1500 50 0 1 {name=l94 lab=VSTORE}
 C {lab_pin.sym} 1500 80 0 1 {name=l95 lab=VSTORE}
 T {gate cap, as M22} 1440 115 0 0 0.2 0.2 {}
+
+C {ipin.sym} -500 320 0 0 {name=p8 lab=RESET}
+C {ipin.sym} -500 360 0 0 {name=p9 lab=PBIAS}
+C {opin.sym} 1840 420 0 0 {name=p10 lab=ARM}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 330 0 0 {name=M24 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 330 0 0 {name=l101 lab=PBIAS}
+C {lab_pin.sym} -280 300 0 1 {name=l102 lab=VSTORE}
+C {lab_pin.sym} -280 330 0 1 {name=l103 lab=VSTORE}
+T {unit current, four times the anchor's} -250 335 0 0 0.2 0.2 {}
+N -280 360 -280 420 {lab=TIMER}
+N -280 420 -140 420 {lab=TIMER}
+C {sg13g2_pr/cap_cmim.sym} -280 450 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -280 420 0 1 {name=l104 lab=TIMER}
+C {lab_pin.sym} -280 480 0 1 {name=l105 lab=VSS}
+T {about 0.5 pF: three times the boosted
+anchor settling at every corner} -265 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 450 0 0 {name=M25 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 450 0 0 {name=l106 lab=RESET}
+C {lab_pin.sym} -140 450 0 1 {name=l107 lab=VSS}
+T {clears TIMER below the reset level} -100 430 0 0 0.2 0.2 {}
+N -140 480 -140 510 {lab=tclr}
+C {lab_wire.sym} -140 495 0 0 {name=l87 lab=tclr}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 540 0 0 {name=M26 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 540 0 0 {name=l108 lab=RESET}
+C {lab_pin.sym} -140 570 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} -140 540 0 1 {name=l110 lab=VSS}
+T {stacked, cuts the off leak at 70 C} -100 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} -140 420 0 1 {name=l111 lab=TIMER}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M27 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 300 0 0 {name=l112 lab=PBIAS}
+C {lab_pin.sym} 220 270 0 1 {name=l113 lab=VSTORE}
+C {lab_pin.sym} 220 300 0 1 {name=l114 lab=VSTORE}
+T {quarter unit, as the anchor's} 250 305 0 0 0.2 0.2 {}
+N 220 330 220 340 {lab=dp1}
+C {lab_wire.sym} 220 335 0 0 {name=l96 lab=dp1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 370 0 0 {name=M28 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 370 0 0 {name=l115 lab=PBIAS}
+C {lab_pin.sym} 220 370 0 1 {name=l116 lab=VSTORE}
+N 220 400 220 410 {lab=dp2}
+C {lab_wire.sym} 220 405 0 0 {name=l89 lab=dp2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=M29 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 440 0 0 {name=l117 lab=PBIAS}
+C {lab_pin.sym} 220 440 0 1 {name=l118 lab=VSTORE}
+N 220 470 220 480 {lab=dp3}
+C {lab_wire.sym} 220 475 0 0 {name=l88 lab=dp3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 510 0 0 {name=M30 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 510 0 0 {name=l119 lab=PBIAS}
+C {lab_pin.sym} 220 510 0 1 {name=l120 lab=VSTORE}
+N 220 540 220 580 {lab=DET}
+N 220 580 560 580 {lab=DET}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 640 0 0 {name=M31 l=40u w=0.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 640 0 0 {name=l121 lab=TIMER}
+C {lab_pin.sym} 400 670 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 400 640 0 1 {name=l123 lab=VSS}
+T {the anchor's diode device at the
+anchor's current: trips as TIMER
+reaches the anchor voltage} 300 700 0 0 0.2 0.2 {}
+N 400 580 400 610 {lab=DET}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 640 0 0 {name=M32 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 640 0 0 {name=l124 lab=ARM}
+C {lab_pin.sym} 580 670 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 580 640 0 1 {name=l126 lab=VSS}
+T {thick-oxide hold, lets
+go below about 0.45 V} 590 690 0 0 0.2 0.2 {}
+N 560 580 580 580 {lab=DET}
+N 580 580 580 610 {lab=DET}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 490 0 0 {name=M33 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 490 0 0 {name=l127 lab=BIAS_OK}
+C {lab_pin.sym} 580 460 0 1 {name=l128 lab=VSTORE}
+C {lab_pin.sym} 580 490 0 1 {name=l129 lab=VSTORE}
+T {disarms while the bias is off,
+thin oxide, from 0.2 V} 600 440 0 0 0.2 0.2 {}
+N 580 520 580 580 {lab=DET}
+C {lab_wire.sym} 480 580 0 0 {name=l99 lab=DET}
+C {sg13g2_pr/cap_cpara.sym} 700 640 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 700 610 0 1 {name=l130 lab=DET}
+C {lab_pin.sym} 700 670 0 1 {name=l131 lab=VSS}
+T {wire} 715 675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 490 0 0 {name=M34 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 490 0 0 {name=l132 lab=DET}
+C {lab_pin.sym} 860 460 0 1 {name=l133 lab=VSTORE}
+C {lab_pin.sym} 860 490 0 1 {name=l134 lab=VSTORE}
+T {ARM inverter, small thin-oxide gates
+on DET, whose quarter unit would not
+carry their tunnelling; switches high} 880 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 640 0 0 {name=M35 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 640 0 0 {name=l135 lab=DET}
+C {lab_pin.sym} 860 670 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 860 640 0 1 {name=l137 lab=VSS}
+N 860 520 860 570 {lab=ARM}
+N 860 570 860 610 {lab=ARM}
+N 860 570 1000 570 {lab=ARM}
+N 1000 570 1000 610 {lab=ARM}
+C {lab_wire.sym} 930 570 0 0 {name=l97 lab=ARM}
+C {sg13g2_pr/cap_cmim.sym} 1000 640 0 0 {name=C11 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 610 0 1 {name=l138 lab=ARM}
+C {lab_pin.sym} 1000 670 0 1 {name=l139 lab=VSS}
+T {about 25 fF} 1015 675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 330 0 0 {name=M36 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 360 0 1 {name=l140 lab=SLEEP}
+C {lab_pin.sym} 1180 330 0 0 {name=l141 lab=ARM}
+C {lab_pin.sym} 1220 300 0 1 {name=l142 lab=VSTORE}
+C {lab_pin.sym} 1220 330 0 1 {name=l143 lab=VSTORE}
+T {SLEEP at storage until armed} 1250 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M37 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 420 0 1 {name=l144 lab=SNAP}
+C {lab_pin.sym} 1180 450 0 0 {name=l145 lab=ARMB}
+C {lab_pin.sym} 1220 480 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1220 450 0 1 {name=l147 lab=VSS}
+T {SNAP low until armed} 1250 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 570 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 540 0 1 {name=l148 lab=AWAKE}
+C {lab_pin.sym} 1180 570 0 0 {name=l149 lab=ARMB}
+C {lab_pin.sym} 1220 600 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 1220 570 0 1 {name=l151 lab=VSS}
+T {AWAKE low until armed} 1250 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 620 0 0 {name=M43 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 620 0 0 {name=l72 lab=DET}
+C {lab_pin.sym} -280 590 0 1 {name=l71 lab=VSTORE}
+C {lab_pin.sym} -280 620 0 1 {name=l70 lab=VSTORE}
+C {lab_pin.sym} -280 650 0 1 {name=l69 lab=TIMER}
+T {once DET starts to fall, fills
+TIMER at once, so the latch
+snaps instead of following it} -240 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 330 0 0 {name=M39 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 330 0 0 {name=l86 lab=ARM}
+C {lab_pin.sym} 1020 300 0 1 {name=l85 lab=VSTORE}
+C {lab_pin.sym} 1020 330 0 1 {name=l84 lab=VSTORE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=M40 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 450 0 0 {name=l83 lab=ARM}
+C {lab_pin.sym} 1020 450 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 1020 480 0 1 {name=l81 lab=VSS}
+N 1020 360 1020 420 {lab=ARMB}
+C {lab_wire.sym} 1020 390 0 1 {name=l80 lab=ARMB}
+T {ARMB inverter} 1050 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 450 0 0 {name=C12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 420 0 1 {name=l152 lab=GATE}
+C {lab_pin.sym} 1560 480 0 1 {name=l153 lab=VSTORE}
+T {about 1 pF: GATE follows a 1000 V/s
+storage rise from 0.2 V at ss, 0 C} 1575 485 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 420 0 0 {name=l154 lab=ARM}

@@ -5,17 +5,18 @@
 .subckt sourcewake VSTORE VSS VLOAD EN TRIM3 TRIM2 TRIM1 TRIM0
 
 * ---------------------------------------------------------------- blocks
-xbias     VSTORE VSS PBIAS NBIAS BIAS_OK                               ibias
-xref      VSTORE VSS PBIAS NBIAS TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF0    vref
+xbias     VSTORE VSS PBIAS NBIAS BIAS_OK RESET                         ibias
+xref      VSTORE VSS PBIAS NBIAS TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF0 ARM  vref
 xdivider  VSTORE VSS HALF                                              divider
 xcomp     VSTORE VSS HALF VREF AWAKE PBIAS NBIAS TRIP                  comparator
 xclamp    VSTORE VSS HALF VREF0 PBIAS NBIAS                            clamp
-xdriver   VSTORE VSS TRIP EN BIAS_OK GATE AWAKE                        driver
+xdriver   VSTORE VSS TRIP EN BIAS_OK RESET PBIAS GATE AWAKE ARM       driver
 xswitch   VSTORE VSS GATE VLOAD                                        switch
 
 * ---------------------------------------------------------------- wires between blocks
 * Estimated from a floorplan of about 120 um x 80 um at 0.1 fF/um of Metal2.
-* Bias and reference lines run past every block; TRIP, AWAKE and GATE are local.
+* Bias, reference, reset and arming lines run past every block; TRIP, AWAKE
+* and GATE are local.
 xw_pbias   PBIAS    VSS  cparasitic C=12f
 xw_nbias   NBIAS    VSS  cparasitic C=12f
 xw_vref    VREF     VSS  cparasitic C=6f
@@ -24,6 +25,8 @@ xw_half    HALF     VSS  cparasitic C=6f
 xw_trip    TRIP     VSS  cparasitic C=3f
 xw_awake   AWAKE    VSS  cparasitic C=4f
 xw_biasok  BIAS_OK  VSS  cparasitic C=8f
+xw_reset   RESET    VSS  cparasitic C=8f
+xw_arm     ARM      VSS  cparasitic C=8f
 xw_gate    GATE     VSS  cparasitic C=5f
 xw_en      EN       VSS  cparasitic C=6f
 

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from device_sheet import write_capacitors, write_cell
 
 V, G = 'VSTORE', 'VSS'
-ports = [('VSTORE', 'io'), ('VSS', 'io'), ('PBIAS', 'out'), ('NBIAS', 'out'), ('BIAS_OK', 'out')]
+ports = [('VSTORE', 'io'), ('VSS', 'io'), ('PBIAS', 'out'), ('NBIAS', 'out'), ('BIAS_OK', 'out'),
+         ('RESET', 'out')]
 devices = []
 
 
@@ -52,42 +53,44 @@ add('lvp', '1u', '10u', ('kick', 'sense', V, V), 'injector while the core is off
 add('lvp', '1u', '10u', ('gate', 'sense', 'kick', V), 'into the pair diode')
 add('lvp', '1u', '160u', ('scm', 'sense', 'kick', V), 'into the self-cascode, long so its release barely moves the core')
 
-# BIAS_OK detector, a current comparison on the okdetect capacitor
-add('lvp', '1u', '10u', ('okhead', 'PBIAS', V, V), 'one unit, source on storage keeps its gate charge off PBIAS')
-add('hvp', '1u', '10u', ('okdetect', G, 'okhead', V), 'holds BIAS_OK low below about 0.5 V, cascodes the edge')
-series('lvn', 'okdetect', G, 'NBIAS', 8, 'okfoot', 'an eighth of I_unit')
+# bias-running detector behind a thick-oxide level gate; okq is high only
+# while the core's mirror out-pulls an off thin-oxide leak
+add('hvp', '0.3u', '10u', ('oklevel', G, V, V), 'thick oxide, passes nothing below about 0.45 V')
+add('lvp', '1u', '10u', ('okq', 'PBIAS', 'oklevel', V), 'two units against the leak')
+add('lvp', '1u', '10u', ('okq', 'PBIAS', 'oklevel', V), 'second unit')
+add('lvn', '1u', '16u', ('okq', G, G, G), 'off leak, 5 pA at ss 0 C, 1 nA at ff 70 C')
+add('lvp', '1u', '1u', (G, V, 'okq', V), 'drains okq when a collapse leaves it above storage')
 
-# output inverters, thick oxide so a slow edge near 0.5 V passes picoamps
-add('hvp', '1u', '5u', ('oklow', 'okdetect', V, V), 'thick oxide, no bias line, picoamps when off')
-add('hvn', '1u', '5u', ('oklow', 'okdetect', G, G), 'thick oxide, no bias line, picoamps when off')
-add('hvp', '1u', '5u', ('BIAS_OK', 'oklow', V, V), 'thick oxide, drives the driver gate to storage')
-add('hvn', '1u', '5u', ('BIAS_OK', 'oklow', G, G), 'thick oxide, pulls BIAS_OK low while oklow is at storage')
+# RESET reads okq against storage: a thin-oxide pull-up that conducts from
+# 0.2 V and a thick-oxide pull-down that cannot
+add('lvp', '0.15u', '2u', ('RESET', 'okq', V, V), 'thin oxide, on once okq is 0.2 V under storage')
+add('hvn', '0.3u', '0.5u', ('RESET', 'okq', G, G), 'thick oxide, ignores a stale okq below 0.4 V')
+add('lvp', '0.3u', '1u', ('BIAS_OK', 'RESET', V, V), 'thin oxide, defined from 0.2 V')
+add('lvn', '0.3u', '1u', ('BIAS_OK', 'RESET', G, G), 'thin oxide, defined from 0.2 V')
 
 loads = [
     ('C1', '10f', 'PBIAS', G, 'bias line to the blocks'),
     ('C2', '10f', 'NBIAS', G, 'bias line to the blocks'),
-    ('C3', '3f', 'BIAS_OK', G, 'line to the driver'),
+    ('C3', '2f', 'BIAS_OK', G, 'line to the driver'),
     ('C4', '2f', 'gate', G, 'wire'),
     ('C5', '2f', 'degen', G, 'wire'),
     ('C6', '2f', 'scm', G, 'wire'),
     ('C7', '1f', 'cascode', G, 'wire'),
     ('C8', '1f', 'sense', G, 'wire'),
-    ('C9', '1f', 'okhead', G, 'wire'),
+    ('C9', '1f', 'okq', G, 'wire'),
     ('C10', '1f', 'kick', G, 'wire'),
-    ('C11', '1f', 'okdetect', G, 'wire'),
-    ('C12', '1f', 'oklow', G, 'wire'),
+    ('C11', '1f', 'oklevel', G, 'wire'),
+    ('C12', '2f', 'RESET', G, 'line to the driver'),
 ]
 
-# Switching nodes get MIM capacitors, and no stage has hysteresis. A node
-# that swings between two nanoamp currents on femtofarads, or a loop that
-# snaps, moves further in one long step than Newton can follow, and ngspice
-# then stops. At a 1 ms step 1 pF acts as 1 nS, so a 50 pA imbalance moves
-# sense or okdetect by 50 mV an iteration rather than by volts.
+# The sense node carries about 1 pF so that the injector's release is slow
+# enough for the solver to follow. RESET is tied to storage so that a rise
+# faster than its pull-up can follow still asserts it, and BIAS_OK to ground
+# so that it stays low meanwhile.
 edges = [
     ('C13', '26e-6', '26e-6', 'sense', G, 'about 1 pF, slows the injector release'),
-    ('C14', '26e-6', '26e-6', 'okdetect', G, 'about 1 pF, BIAS_OK edge over milliseconds'),
-    ('C15', '8e-6', '8e-6', 'oklow', V, 'about 96 fF to storage, follows storage while unbiased'),
-    ('C16', '8e-6', '8e-6', 'BIAS_OK', G, 'about 96 fF, holds BIAS_OK low while unbiased'),
+    ('C14', '5e-6', '5e-6', 'RESET', V, 'about 40 fF to storage, follows a fast rise'),
+    ('C15', '4e-6', '4e-6', 'BIAS_OK', G, 'about 25 fF, holds BIAS_OK low on a fast rise'),
 ]
 
 write_cell('ibias', 'nanoamp current reference with start-up', ports, devices, loads)

@@ -16,7 +16,7 @@ with open(os.path.join(here, 'vref.json')) as sheet:
 V, G = 'VSTORE', 'VSS'
 ports = [('VSTORE', 'io'), ('VSS', 'io'), ('PBIAS', 'in'), ('NBIAS', 'in'),
          ('TRIM3', 'in'), ('TRIM2', 'in'), ('TRIM1', 'in'), ('TRIM0', 'in'),
-         ('VREF', 'out'), ('VREF0', 'out')]
+         ('VREF', 'out'), ('VREF0', 'out'), ('ARM', 'in')]
 devices = []
 
 
@@ -68,6 +68,11 @@ for code in range(16):
     add('lvn', width, size['follower_l'], (node(format(code, '04b')), 'anchor', 'VREF', G),
         'code %d, width ratio sets the step' % code)
 
+# Until the driver arms, a unit more current charges the anchor, so VREF
+# settles in a fifth of the time and overshoots upward, the safe side.
+add('lvp', '1u', '10u', ('boost', 'PBIAS', V, V), 'one unit, four times the anchor current')
+add('lvp', '0.5u', '0.5u', ('anchor', 'ARM', 'boost', V), 'open once armed')
+
 loads = [
     ('C1', '1f', 'trim0_inverted', G, 'wire'),
     ('C2', '1f', 'trim1_inverted', G, 'wire'),
@@ -78,6 +83,7 @@ loads = [
     ('C7', '3f', 'anchor', G, 'wire'),
     ('C8', '3f', 'trimtop', G, 'wire'),
     ('C9', '1f', 'fixedtop', G, 'wire'),
+    ('C10', '1f', 'boost', G, 'wire'),
 ]
 
 loads += local_loads(ports, devices, loads, '5f', len(loads) + 1)
