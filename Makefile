@@ -10,7 +10,8 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS)) \
 SIM      := signoff sim $(CONFIG)
 RECORD   := build/records
 
-ROW_BENCHES   := iq ramp trim coldstart cycle clamp clampstab startup delay ron
+ROW_BENCHES   := iq ramp trim coldstart cycle clamp clampstab startup delay ron \
+                 slopes en_slow
 BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
                  comparator_trip clamp_dc clamp_loop driver_edge driver_slow \
                  well_junction
