@@ -24,7 +24,7 @@ storage it stays about a hundred times the lower
 well's junction current, the simulator's gmin on the
 kit's four junction elements included. Each arm is
 one 0.15/640 um diode drawn as eight 0.15/80 um
-strips in series, side by side in one well.} 360 680 0 0 0.2 0.2 {}
+strips in series, side by side in one well.} 440 650 0 0 0.2 0.2 {}
 N -520 -520 -300 -520 {lab=VSTORE}
 N -300 -520 20 -520 {lab=VSTORE}
 N 20 -520 60 -520 {lab=VSTORE}
@@ -170,7 +170,10 @@ T {as M9} 100 800 0 0 0.2 0.2 {}
 C {cells/well_diode.sym} -300 -100 0 0 {name=D1 l=82u w=9.2u spiceprefix=X}
 T {upper well: eight strips at
 1 um pitch, 82 x 9.2 um;
-it loads VSTORE only} -500 -30 0 0 0.2 0.2 {}
+it loads VSTORE only. Both
+well diodes are the kit's
+ddnwpsub reached through
+isolbox (see well_diode.sym)} -500 -30 0 0 0.2 0.2 {}
 C {cells/well_diode.sym} 200 525 0 0 {name=D2 l=82u w=9.2u spiceprefix=X}
 T {lower well, as D1; its junction
 current and 100 fF sit on HALF} 220 580 0 0 0.2 0.2 {}
