@@ -65,7 +65,6 @@ let tend = vecmax(time)
 let store = v(vs)
 let rises_low = (store[1, count - 1] ge 0.2)*(store[0, count - 2] lt 0.2)
 let rises_high = (store[1, count - 1] ge 0.99)*(store[0, count - 2] lt 0.99)
-let rises_floor = (store[1, count - 1] ge 0.3)*(store[0, count - 2] lt 0.3)
 let collapses = (store[1, count - 1] lt 0.3)*(store[0, count - 2] ge 0.3)
 let wakes = (wake_margin[1, count - 1] lt 0)*(wake_margin[0, count - 2] ge 0)
 
@@ -80,13 +79,23 @@ else
 end
 meas tran vwake_v find v(vs) when wake_margin=0 fall=1 td=tlow
 
-* Second start, after the collapse. Where storage never reaches 0.99 V
-* again, the window runs to the end.
+* Second start, after the collapse. The store stops falling where the
+* half-on switch carries the stack's current (0.15 to 0.3 V), and the switch
+* can only let go from there, so the second start is judged from 0.2 V above
+* the lowest storage after the collapse, as the first is judged from 0.2 V
+* above its start at 0 V. Where storage never reaches 0.99 V again, the
+* window runs to the end.
 let tcollapse = span - vecmax(collapses*(later gt twake)*(span - later))
-let tlow2 = span - vecmax(rises_low*(later gt tcollapse)*(span - later))
-let tfloor2 = span - vecmax(rises_floor*(later gt tcollapse)*(span - later))
-if tfloor2 lt tlow2
-  let tlow2 = tfloor2
+let rises_mid = (store[1, count - 1] ge 0.6)*(store[0, count - 2] lt 0.6)
+let tmid = span - vecmax(rises_mid*(later gt tcollapse)*(span - later))
+let tlow2 = span
+if tmid lt tend
+  meas tran bottom2_v min v(vs) from=tcollapse to=tmid
+  let level2 = bottom2_v + 0.2
+  let rises_level2 = (store[1, count - 1] ge level2)*(store[0, count - 2] lt level2)
+  let tlow2 = span - vecmax(rises_level2*(later gt tcollapse)*(span - later))
+else
+  echo "bottom2_v = failed"
 end
 let thigh2 = span - vecmax(rises_high*(later gt tlow2)*(span - later))
 let tstop2 = thigh2

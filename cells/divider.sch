@@ -121,10 +121,6 @@ N 60 170 200 170 {lab=HALF}
 N 20 170 60 170 {lab=HALF}
 N 200 170 400 170 {lab=HALF}
 N 400 170 720 170 {lab=HALF}
-N -300 -520 -300 -130 {lab=VSTORE}
-N -300 -70 -300 880 {lab=VSS}
-N 200 170 200 495 {lab=HALF}
-N 200 555 200 880 {lab=VSS}
 N 400 -520 400 -130 {lab=VSTORE}
 N 400 -70 400 170 {lab=HALF}
 N 400 170 400 495 {lab=HALF}
@@ -167,18 +163,18 @@ T {as M9} 100 560 0 0 0.2 0.2 {}
 T {as M9} 100 640 0 0 0.2 0.2 {}
 T {as M9} 100 720 0 0 0.2 0.2 {}
 T {as M9} 100 800 0 0 0.2 0.2 {}
-C {cells/well_diode.sym} -300 -100 0 0 {name=D1 l=82u w=9.2u spiceprefix=X}
 T {upper well: eight strips at
 1 um pitch, 82 x 9.2 um;
-it loads VSTORE only. Both
-well diodes are the kit's
-ddnwpsub reached through
-isolbox (see well_diode.sym)} -500 -30 0 0 0.2 0.2 {}
-C {cells/well_diode.sym} 200 525 0 0 {name=D2 l=82u w=9.2u spiceprefix=X}
-T {lower well, as D1; its junction
-current and 100 fF sit on HALF} 220 580 0 0 0.2 0.2 {}
+it loads VSTORE only. Its
+junction to the substrate,
+the kit's ddnwpsub at that
+size, is placed in the top
+level beside the divider} -500 -30 0 0 0.2 0.2 {}
+T {lower well, as the upper; its junction
+(top level) puts its current and
+100 fF on HALF} 220 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 2 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {152 fF: balances D2, the comparator
+T {152 fF: balances the lower well, the comparator
 input (49 fF), the clamp gate and
 the HALF wires, for a 20.0 mV step
 at HALF from 40 mV of storage} 440 -230 0 0 0.2 0.2 {}

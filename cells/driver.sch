@@ -293,17 +293,17 @@ T {disarms while the bias is off,
 thin oxide, from 0.2 V} 600 440 0 0 0.2 0.2 {}
 N 580 520 580 580 {lab=DET}
 C {lab_wire.sym} 480 580 0 0 {name=l99 lab=DET}
-C {sg13g2_pr/cap_cpara.sym} 700 640 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 640 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 610 0 1 {name=l130 lab=DET}
 C {lab_pin.sym} 700 670 0 1 {name=l131 lab=VSS}
 T {wire} 715 675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 490 0 0 {name=M34 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 490 0 0 {name=M34 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 490 0 0 {name=l132 lab=DET}
 C {lab_pin.sym} 860 460 0 1 {name=l133 lab=VSTORE}
 C {lab_pin.sym} 860 490 0 1 {name=l134 lab=VSTORE}
-T {ARM inverter, small thin-oxide gates
-on DET, whose quarter unit would not
-carry their tunnelling; switches high} 880 440 0 0 0.2 0.2 {}
+T {ARM inverter: thick-oxide pull-up and a
+small thin-oxide pull-down, so that DET's
+quarter unit need not carry gate tunnelling} 880 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 640 0 0 {name=M35 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 640 0 0 {name=l135 lab=DET}
 C {lab_pin.sym} 860 670 0 1 {name=l136 lab=VSS}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 1180 570 0 0 {name=l149 lab=ARMB}
 C {lab_pin.sym} 1220 600 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 1220 570 0 1 {name=l151 lab=VSS}
 T {AWAKE low until armed} 1250 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 620 0 0 {name=M43 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 620 0 0 {name=M43 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 620 0 0 {name=l72 lab=DET}
 C {lab_pin.sym} -280 590 0 1 {name=l71 lab=VSTORE}
 C {lab_pin.sym} -280 620 0 1 {name=l70 lab=VSTORE}

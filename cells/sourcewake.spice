@@ -13,6 +13,15 @@ xclamp    VSTORE VSS HALF VREF0 PBIAS NBIAS                            clamp
 xdriver   VSTORE VSS TRIP EN BIAS_OK RESET PBIAS GATE AWAKE ARM       driver
 xswitch   VSTORE VSS GATE VLOAD                                        switch
 
+* ---------------------------------------------------------------- divider wells
+* The divider's two arms each sit in a well of 82 um x 9.2 um tied to the
+* arm's source; their junctions to the substrate are the kit's ddnwpsub. They
+* are placed here because the sign-off tool does not take ddnwpsub inside a
+* cell netlist, and its isolbox, which it does take, stops transients once its
+* isolated p-well is shorted to the well.
+xwell_upper VSTORE VSS ddnwpsub l=82u w=9.2u
+xwell_lower HALF   VSS ddnwpsub l=82u w=9.2u
+
 * ---------------------------------------------------------------- wires between blocks
 * Estimated from a floorplan of about 120 um x 80 um at 0.1 fF/um of Metal2.
 * Bias, reference, reset and arming lines run past every block; TRIP, AWAKE
