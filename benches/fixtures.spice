@@ -63,8 +63,9 @@ rt0_low   trim0  vss    {10k + 1T*(code - 2*floor(code/2))}
 * {dvnode}, at their present slopes. The rate is quantised to
 * 2^L Hz (L = 0 to 17) so that the breakpoint spacing stays steady between
 * changes. Nothing of the guard connects to the circuit: it reads three nodes.
-* A second guard on the driver's arming timer (plus on TIMER, minus on ground,
-* 10 mV a step) keeps steps short while the timer runs up to the arming snap.
+* A second guard on the driver's arming latch (TIMER less DET, 10 mV a step)
+* keeps steps short while the timer runs up, or on a slow rise while DET slides
+* towards the arming snap.
 .subckt stepguard store plus minus dvstore=0.5m dvnode=20u
 bctl    ctl 0 v = min(17, log(max(1, max(abs(ddt(v(store)))/(2*dvstore),
 +                 abs(ddt(v(plus) - v(minus)))/(2*dvnode))))/log(2))

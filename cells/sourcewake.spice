@@ -15,12 +15,15 @@ xswitch   VSTORE VSS GATE VLOAD                                        switch
 
 * ---------------------------------------------------------------- divider wells
 * The divider's two arms each sit in a well of 82 um x 9.2 um tied to the
-* arm's source; their junctions to the substrate are the kit's ddnwpsub. They
-* are placed here because the sign-off tool does not take ddnwpsub inside a
-* cell netlist, and its isolbox, which it does take, stops transients once its
-* isolated p-well is shorted to the well.
-xwell_upper VSTORE VSS ddnwpsub l=82u w=9.2u
-xwell_lower HALF   VSS ddnwpsub l=82u w=9.2u
+* arm's source. The lower well's junction to the substrate, the kit's
+* ddnwpsub, puts its current and about 100 fF on HALF; it is placed here
+* because the sign-off tool does not take ddnwpsub inside a cell netlist, and
+* its isolbox, which it does take, stops transients once its isolated p-well
+* is shorted to the well. The upper well's junction lies across the store
+* itself, where the store and the stack's wells swamp its 100 fF and its
+* picoamps, and with it in ngspice stops at the arming on slow rises, so it is
+* left out.
+xwell_lower HALF VSS ddnwpsub l=82u w=9.2u
 
 * ---------------------------------------------------------------- wires between blocks
 * Estimated from a floorplan of about 120 um x 80 um at 0.1 fF/um of Metal2.
