@@ -353,6 +353,11 @@ C {lab_pin.sym} 1020 450 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 1020 480 0 1 {name=l81 lab=VSS}
 N 1020 360 1020 420 {lab=ARMB}
 C {lab_wire.sym} 1020 390 0 1 {name=l80 lab=ARMB}
+C {sg13g2_pr/cap_cmim.sym} 1100 640 0 0 {name=C13 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 610 0 1 {name=l68 lab=ARMB}
+C {lab_pin.sym} 1100 670 0 1 {name=l67 lab=VSS}
+T {about 25 fF, ARMB's edge
+over microseconds} 1115 675 0 0 0.2 0.2 {}
 T {ARMB inverter} 1050 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 450 0 0 {name=C12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 420 0 1 {name=l152 lab=GATE}

@@ -8,7 +8,7 @@ import sys
 sys.dont_write_bytecode = True
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, here)
-from device_sheet import local_loads, write_cell
+from device_sheet import local_loads, write_capacitors, write_cell
 
 with open(os.path.join(here, 'vref.json')) as sheet:
     size = json.load(sheet)
@@ -89,3 +89,7 @@ loads = [
 loads += local_loads(ports, devices, loads, '5f', len(loads) + 1)
 
 write_cell('vref', 'threshold-difference reference with 4-bit trim', ports, devices, loads)
+
+# The boost node swings between a bias unit and storage as ARM opens its
+# switch; a MIM gives that edge microseconds, so the solver can follow it.
+write_capacitors('vref', [('C%d' % (len(loads) + 1), '4e-6', '4e-6', 'boost', G, 'about 25 fF')])
