@@ -63,7 +63,7 @@ rt0_low   trim0  vss    {10k + 1T*(code - 2*floor(code/2))}
 * {dvnode}, at their present slopes. The rate is quantised to
 * 2^L Hz (L = 0 to 17) so that the breakpoint spacing stays steady between
 * changes. Nothing of the guard connects to the circuit: it reads three nodes.
-* A second guard on the driver's arming latch (TIMER less DET, 10 mV a step)
+* A second guard on the driver's arming latch (TIMER less DET, 1 mV a step)
 * keeps steps short while the timer runs up, or on a slow rise while DET slides
 * towards the arming snap.
 .subckt stepguard store plus minus dvstore=0.5m dvnode=20u

@@ -296,7 +296,7 @@ C {lab_wire.sym} 480 580 0 0 {name=l99 lab=DET}
 C {sg13g2_pr/cap_cmim.sym} 700 640 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 610 0 1 {name=l130 lab=DET}
 C {lab_pin.sym} 700 670 0 1 {name=l131 lab=VSS}
-T {wire} 715 675 0 0 0.2 0.2 {}
+T {about 25 fF} 715 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 490 0 0 {name=M34 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 490 0 0 {name=l132 lab=DET}
 C {lab_pin.sym} 860 460 0 1 {name=l133 lab=VSTORE}

@@ -84,9 +84,9 @@ loads = [
 ]
 
 # The sense node carries about 1 pF so that the injector's release is slow
-# enough for the solver to follow, and okq 1 pF for the same reason. RESET is tied to storage so that a rise
-# faster than its pull-up can follow still asserts it, and BIAS_OK to ground
-# so that it stays low meanwhile.
+# enough for the solver to follow, and okq 1 pF for the same reason. RESET
+# is tied to storage so that a rise faster than its pull-up can follow still
+# asserts it, and BIAS_OK to ground so that it stays low meanwhile.
 edges = [
     ('C13', '26e-6', '26e-6', 'sense', G, 'about 1 pF, slows the injector release'),
     ('C14', '5e-6', '5e-6', 'RESET', V, 'about 40 fF to storage, follows a fast rise'),
