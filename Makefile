@@ -18,7 +18,8 @@ BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
 
 .PHONY: all netlist test tcltest signoff run benches records \
         sweep-kpar product-ramp-hot clamp-codes iq-hot en-toggle \
-        mismatch photocurrent clean
+        mismatch photocurrent product-coldstart release-crossings \
+        divider-corners slopes-matrix clean
 all: netlist
 
 # ---------------------------------------------------------------- netlists
@@ -68,7 +69,8 @@ run: netlist layout
 
 # ---------------------------------------------------------------- recorded runs
 # Longer sweeps outside CI; each leaves its output in build/records/.
-records: sweep-kpar product-ramp-hot clamp-codes iq-hot
+records: sweep-kpar product-ramp-hot clamp-codes iq-hot product-coldstart \
+         release-crossings divider-corners slopes-matrix
 
 sweep-kpar: netlist layout
 	@mkdir -p $(RECORD)
@@ -87,6 +89,30 @@ clamp-codes: netlist layout
 iq-hot: netlist layout
 	@mkdir -p $(RECORD)
 	$(SIM) iq --corner tt --at temp=70 | tee $(RECORD)/iq-hot.txt
+
+# The 10 uF store from 0 V on the stack alone at 50 nA, tt at 0, 27, 70 C
+product-coldstart: netlist layout
+	@mkdir -p $(RECORD)
+	$(SIM) product_coldstart --corner tt --at iph=50n --at temp=0,27,70 \
+	  | tee $(RECORD)/product-coldstart.txt
+
+# Wake and release at the crossings ss, 70 C and ff, 0 C, 30 samples each
+release-crossings: netlist layout
+	@mkdir -p $(RECORD)
+	$(SIM) ramp --corner ss --at temp=70 --samples 30 | tee $(RECORD)/release-crossings.txt
+	$(SIM) ramp --corner ff --at temp=0 --samples 30 | tee -a $(RECORD)/release-crossings.txt
+
+# The divider's step at the capacitor corners crossed against the transistors
+divider-corners: netlist layout
+	@mkdir -p $(RECORD)
+	signoff sim signoff/records/crossings.toml divider_step \
+	  --corner tt,ss,ff,ss_capbcs,ff_capwcs | tee $(RECORD)/divider-corners.txt
+
+# Every slope of the slopes bench at every corner, both ends of temperature
+slopes-matrix: netlist layout
+	@mkdir -p $(RECORD)
+	$(SIM) slopes --corner tt,ss,ff --at temp=0,70 \
+	  --at slope=0.1,20,1000,10000,step | tee $(RECORD)/slopes-matrix.txt
 
 # EN taken low and high again at three storage levels
 en-toggle: netlist layout
