@@ -64,8 +64,32 @@ present state. Figures name the bench that showed them; all are on the schematic
 | With the new current reference the planted start-up fault gave no figure: the startup bench at tt and ss stopped with 'Timestep too small', an error rather than a missed row, so the fault was not caught (clean-clone CI of commit 594dc12). | At 0.2 V/s the bench stepped 10 ms, and a core that starts late from leakage snaps within one such step. | The startup bench's step is at most 0.5 ms; the faulted core then starts at 1.06 V at tt, 20 V/s (a measured miss), and the sound core still starts at 0.55 V or less at every corner. |
 | The product cycle on 10 uF at 50 nA could not run at 5 us steps in the time CI allows (about 40 s of stack charging at 2.6 mV/s), and with long steps the run stopped at the wake. | At the product's slope the comparator's LEFT node falls over seconds before it regenerates; with steps of 50 ms the step that met the regeneration failed its Newton solve, and the failed iterate then ended the run (above). A guard on the storage slope alone (0.5 mV a step) still stopped there. | A step guard in the bench fixture (stepguard: an XSPICE triangle source whose temporary breakpoints hold each step to 0.5 mV of storage and to 20 uV on the comparator's pair, LEFT less RIGHT, at their present slopes, rate quantised to 2^L Hz) lets the slow phases run at up to 50 ms a step and resolves the wake, the discharge and the release. The cycle bench then charges 10 uF to 1.0 V with a 1 mA bench source and runs the stack alone through wake, release and re-arm, as the plan's stimulus says. |
 | With the guard on LEFT alone, the trimmed ramp of ff, 70 C, sample 3 still stopped at its release (51.3 ms, 0.91 V; working-tree signoff run of 2026-12-24). | At the release RIGHT carries the regeneration and LEFT barely moves, so the guard let 2 us steps meet RIGHT's fall. | The guard reads LEFT less RIGHT; that run then finishes, and the 16 ff trim runs and the ramps at tt and ss finish. |
-| On a cold start at 0 C the switch gate fell to 55% of storage near 0.2 V (tt, 50 nA) and to 1% at 200 nA, so the switch was half on before the bias ran. | At low storage only the driver's M21 (0.3/1 um) held HOLD at storage; in subthreshold at 0 C it could not follow the ramp, so AWAKE followed storage up through M15 and the 1 um pull-down pulled GATE down. GATE's own pull-up (0.3/2 um) also lagged a 200 nA ramp. | M21 is 2/0.13 um and M17 1/0.5 um: HOLD and GATE now follow storage from 0.1 V. Both conduct only while their gates are low (bias not yet up, or asleep), so the awake draw is unchanged. The tt cold start holds GATE at 99.5% of storage or more at 0, 27 and 70 C. |
+| On a cold start at 0 C the switch gate fell to 55% of storage near 0.2 V (tt, 50 nA) and to 1% at 200 nA, so the switch was half on before the bias ran. | At low storage only the driver's M21 (0.3/1 um) held HOLD at storage; in subthreshold at 0 C it could not follow the ramp, so AWAKE followed storage up through M15 and the 1 um pull-down pulled GATE down. GATE's own pull-up (0.3/2 um) also lagged a 200 nA ramp. | M21 is 2/0.13 um and M17 8/0.13 um: HOLD and GATE now follow storage from 0.1 V. Both conduct only while their gates are low (not yet armed, or asleep), so the awake draw is unchanged. The tt cold start holds GATE at 99.5% of storage or more at 0, 27 and 70 C. |
 | Open: at ss, 0 C a 900 V/s pre-charge (the delay bench's first quick charge) woke the macro at 0.875 V of storage and held it awake. | BIAS_OK rose about 1 ms after the bias core, while VREF was still at 0.25 V and HALF above it, so TRIP, EN and BIAS_OK were all high; the hold then kept the comparator awake. The plan asks BIAS_OK to rise only after VREF and the comparator hold TRIP low, and at this pace it does not. Ramps of 90 V/s or less (ramp, delay, cold start at 50 and 200 nA) are not affected. | The delay bench now pre-charges at 90 V/s, as the ramp bench does. The circuit fix (BIAS_OK held until TRIP is low) is open and listed in signoff/pending. |
 | The whole macro's operating point did not converge for the loop analysis (clampstab bench), from a held storage level or from nodesets taken at the end of a settled transient. | Bisected on operating points of single blocks at 1.2 V: the driver alone failed, and it converged with plain capacitors in place of its MIMs, or with only the MIMs on the NAND's stack nodes (STACK1, STACK2) left out. The kit's cap_cmim has 55 mOhm in series with its plate, and a stack node between off devices has femtosiemens to anything else, so the node pair is singular to the solver's precision in DC. In a transient the capacitor's own conductance hides it. | The two stack capacitors are now thick-oxide PMOS gate capacitors (2 um x 3 um, body and channel on storage), which hold a stack node in a transient as before and add no DC path. The macro's operating point at 1.2 V then converges from nodesets, and the clampstab bench (a settled transient whose last point becomes nodesets, then the operating point and the loop gain) gives 59.0 to 90 degrees at tt (`signoff sim ... clampstab --corner tt`, 2026-12-24). |
 | The first clampstab operating points gave a 9.9 uA draw. | The copy of the macro that measures the draw was held by a ramp whose value at time zero, the one an operating point takes, is 0 V. | The copy is held by a DC source at 1.2 V in the loop deck. |
 | The design review of the first cut saw GATE rise 2.4 mV after the wake at ss, 0 C on the ramp bench and asked whether the release chatters. | In that cut TRIP crawled with the input, so the driver saw a slow edge. The ramp bench's 5 Ohm source lets the electrode's inrush pull storage down at the wake. | Traced on this cut with the ramp deck at ss, 0 C, samples 1 to 12 (ngspice runs of 2026-12-24 with GATE, TRIP, HALF and VREF saved): storage dips to 1.052 to 1.067 V at the wake (48 to 62 mV), GATE stays at or below 5.7 uV from 20 us after the wake until the release, and the release comes 180.8 to 196.2 mV below the wake. No chatter remains; the regenerating comparator and its 100 mV awake hysteresis at HALF hold through the dip. |
+
+## 6 Defined states through fast rises and collapses
+
+The failures below were met while the arming and the storage reset were built and the divider's
+wells were put in. All are on the schematic, from `signoff sim` runs of the named bench or from
+ngspice runs of decks copied from their run folders.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A storage rise of 1000 V/s woke the macro at 0.84 to 0.89 V and it stayed awake (slopes bench, tt and ss). | BIAS_OK was a storage-level detector delayed by 1 pF; VREF was still below HALF when it rose, and the awake hysteresis then held TRIP. | The driver arms only after a timer: the anchor's own unit current charges a 0.5 pF MIM until it reaches the anchor's voltage, tripping the anchor's own diode device. Until armed a unit more current charges the anchor, so VREF settles early and high. At every slope of the slopes bench the macro arms with VREF above its settled value. |
+| After the 500 pF store emptied into the electrode the macro woke again at 0.43 to 0.64 V, or stalled (coldstart bench, restart). | Every state node kept its charge through the nanosecond collapse, and thick-oxide devices could not restore it below about 0.5 V. | The arming latch is held by thick-oxide devices that let go below about 0.45 V, and until armed thin-oxide devices hold SLEEP, SNAP, HOLD and AWAKE at their sleeping values; RESET, from a bias-running detector, clears the timer. Every restart in the coldstart rows now comes back to the first start's wake level. |
+| The first bias-running detector never released at ff, 70 C. | Its off thin-oxide leak, a narrow 0.15 um device, leaked 1.1 nA at ff, 70 C against 0.6 pA at ss, 0 C, more than one mirror unit. | A 1 um x 16 um leak against two mirror units. |
+| After a collapse the detector read the bias as running at 0.2 V of storage. | PBIAS is tied to storage by its gate capacitance, so the collapse left it about 0.26 V below storage and every PMOS mirror kept conducting. | The detector's mirror is fed through a thick-oxide PMOS with its gate on ground, which passes nothing below about 0.45 V. A PMOS from okq to ground with its gate on storage drains okq when a collapse leaves it above storage. |
+| At 10000 V/s, ss, 0 C BIAS_OK rose at 0.4 V with VREF at 0.02 V and the latch armed for 30 us. | RESET's thin-oxide pull-up could not follow the rise, so RESET lagged low and BIAS_OK followed storage up. | RESET carries 40 fF to storage, so a fast rise asserts it, and BIAS_OK 25 fF to ground. |
+| The latch's detector node DET sagged 0.3 V before its trip, and the ARM inverter passed up to 6.7 uA (driver_slow bench). | Gate tunnelling into the thin-oxide gates on DET was comparable with its quarter-unit pull-up. | The ARM inverter has a thick-oxide pull-up and a 0.15/1 um thin-oxide pull-down, and the SNAP and AWAKE holds are gated by ARMB. |
+| The latch approached its trip over 20 us, and the ARM inverter conducted throughout. | The regeneration through ARM needed ARM to move first. | A thin-oxide PMOS from storage to TIMER with its gate on DET fills the timer capacitor once DET starts to fall, so the latch snaps in about 5 us. driver_slow reads 1.77, 1.00 and 0.27 nA at tt, ss and ff. |
+| A thin-oxide feedback device in the latch kept DET 0.07 V under storage at ff, 70 C. | Its off leak exceeded the quarter unit. | Removed; the timer path above regenerates alone. |
+| On the first rise at 500 nA, ss, 0 C the switch gate was 75% of storage at 0.2 V. | Below 0.3 V the gate's thin-oxide pull-up carries picoamps against 1.1 pF. | A 1 pF MIM from GATE to storage, so the gate follows a fast rise; 93.3% at 0.2 V. The fall into 1.1 pF plus 1 pF stays 8 ns at ss, 0 C, 1.0 V (driver_edge). |
+| The restart could not be judged from 0.2 V: the store stops falling at 0.16 to 0.27 V, where the half-on switch carries the stack's current. | Physics of the collapse: the switch lets go only once its gate rises from there. | The coldstart bench judges the second start from 0.2 V above the lowest storage after the collapse, as the first is judged from 0.2 V above 0 V. The gate returns within 50 mV of the lowest storage. |
+| The sign-off tool rejected the kit's ddnwpsub in the divider's netlist, and the isolbox route it accepts stopped the ff cold start at 200 nA. | The tool knows isolbox but not ddnwpsub as a kit device; with its isolated p-well shorted to the well, the isolbox stopped ngspice at the first wake. | The lower well's ddnwpsub is placed in the top level beside the divider. |
+| With the upper well's junction in, the 0.1 V/s slope run stopped at the arming (tt, 0.573 V). | Bisected: the run completes without that diode, which lies across the store itself. | Left out; the store and the stack's wells swamp its 100 fF and picoamps. |
+| Slow rises stopped at the arming snap, at 0.49 to 0.65 V, naming the divider's well diode. | Bisected on the slopes deck: with a second step guard on TIMER less DET at 10 mV a step the stop moved; at 1 mV a step the runs at ss, 0 C and ff, 70 C complete. A MIM on okq (1 pF), on ARMB and on the reference's boost node give those edges microseconds. | Every whole-macro bench carries the arming guard. The 0.1 V/s run at ff, 70 C still stops (listed in signoff/pending). |
+| Two macros in one iq deck stopped at 4.9 ms at ff, 70 C, though each alone ran. | The deck had no step guard and two arming edges. | One macro: EN low at 1.2 V, then storage at 1.05 V and EN high for the waiting draw. |
+| Slow EN edges draw 4 to 24 nA above the steady level before the gate moves (en_slow bench, tt). | The NAND, SNAP and HOLD stages follow EN through mid-rail at its own pace. | Open. A six-device thick-oxide Schmitt trigger on EN (0.3/40 um throughout) made it 138 nA, because its feedback devices pass tens of nanoamps when on; a bias-starved Schmitt is the next attempt. |
