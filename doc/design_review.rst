@@ -270,3 +270,90 @@ with its fix and the test that covers it.
        and 500 nA, and of the stack over kpar 0 to 0.3.
      - `make sweep-kpar` (recorded); `make photocurrent` (not run yet,
        listed in signoff/pending)
+
+5 Review of the drawn core
+==========================
+
+The third cut, with its switch, driver and comparator drawn, was read and run
+by a review that had no part in it, with decks of its own for fast rises, the
+restart after a collapse, slow crossings and slow EN edges. Its first two
+findings were taken before any other work. The table below gives each with
+its repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - Storage from 0 to 1.0 V in 1 ms: BIAS_OK rose while VREF was 0.43 V
+       and HALF 0.46 V, the switch gate fell at 0.89 V and stayed down.
+     - critical
+     - An arming timer in the driver counts from the reference's own unit
+       current on a capacitor and trips on the reference's own diode device;
+       until armed the reference's anchor gets a unit more current, so VREF
+       settles early and high. A store already above the threshold wakes as
+       soon as the driver arms.
+     - slopes rows (1000 and 10000 V/s, step to 1.26 V); coldstart first-start
+       rows at 500 nA
+   * - R2.2
+     - After the 500 pF store emptied into the electrode, BIAS_OK and TRIP
+       kept their charge and the gate fell again at 0.51 V (tt), or storage
+       stalled (ss, 0 C).
+     - critical
+     - The arming latch is held by thick-oxide devices that let go below about
+       0.45 V of storage; until armed, thin-oxide devices hold SLEEP, SNAP,
+       HOLD and AWAKE asleep; a bias-running detector behind a thick-oxide
+       level gate gives BIAS_OK and RESET, which clears the timer.
+     - coldstart restart rows at 50, 200 and 500 nA; the planted fault
+       arming_thin_oxide on coldstart_restart_off_500n
+   * - R2.3
+     - The divider's wells were not in the schematic; with them HALF took
+       16 mV of a 40 mV step, settled in 2.3 ms at ss and sat 12.9 mV low.
+     - high
+     - Two diode arms of 0.15/640 um, each in one well tied to its source,
+       near strong inversion; the lower well's ddnwpsub on HALF, the balancing
+       capacitor sized with it.
+     - divider_step bench at tt, ss, ff and the crossed capacitor corners
+       (`make divider-corners`)
+   * - R2.4
+     - The comparator missed its 50 us share of the wake delay on its
+       schematic (86.1 us at ss) and wake_delay read 115.5 us extracted.
+     - high
+     - Resized for speed, the step guard now holding the steps.
+     - comparator_delay_block; wake_delay
+   * - R2.5
+     - The release grew with absolute temperature to 253.2 mV at ss, 70 C.
+     - high
+     - The awake trip point is a ratio of like devices on the reference side.
+     - release rows; `make release-crossings` (30 samples at ss, 70 C and
+       ff, 0 C)
+   * - R2.6
+     - A slowly rising BIAS_OK held HOLD between M21 and M14 (12.4 uA peak);
+       EN's peak was 7.6 nA.
+     - medium
+     - The arming takes BIAS_OK's place in the NAND and on HOLD's pull-up;
+       BIAS_OK now only releases the latch's detector node, and the latch
+       snaps through its timer capacitor.
+     - driver_slow (1.77, 1.00, 0.27 nA at tt, ss, ff); en_slow rows (open,
+       listed in signoff/pending)
+   * - R2.7
+     - Decks without the step guard stop at the start-up and at the wake, and
+       nothing told a user so.
+     - medium
+     - The README's section on simulating the transistor macro names the
+       guards, the nodes they read and the steps they set.
+     - README, section 4
+   * - R2.8
+     - Generators of drawn cells remained; the failure record disagreed with
+       the netlists; the start-up injector left on at ff, 70 C was not
+       listed; the waiting draw and the product's own cold start were not
+       run.
+     - low
+     - Generators of the drawn cells removed; record corrected; injector
+       listed; iq prints the waiting draw; `make product-coldstart`.
+     - iq bench; `make product-coldstart` (recorded)
