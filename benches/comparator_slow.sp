@@ -66,11 +66,13 @@ echo "vwake_v = $&vwake"
 
 * Steady draw 1 s before the edge, the creep while TRIP is still under
 * 10% of storage, and the peak and charge over the edge itself, where the
-* driver snaps and the switch gate falls in nanoseconds.
+* driver snaps and the switch gate falls in nanoseconds. The window ends sit
+* 200 us before the edge because $& passes a time with six digits, which is
+* 100 us at 25 s.
 let quiet_from = t10 - 1.1
 let quiet_to = t10 - 0.1
-let creep_to = t10 - 20u
-let edge_from = t10 - 20u
+let creep_to = t10 - 200u
+let edge_from = t10 - 200u
 let edge_to = t90 + 100u
 meas tran driver_steady avg i(vmeter) from=$&quiet_from to=$&quiet_to
 meas tran driver_creep max i(vmeter) from=$&quiet_to to=$&creep_to

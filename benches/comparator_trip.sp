@@ -5,6 +5,10 @@
 
 .option method=gear reltol=1e-4
 
+* The release tap's well diodes run at picoamps, where the default gmin of
+* 1e-12 S per junction would pull the tap down (see the bench fixtures).
+.option gmin=2e-14
+
 * ramp rate at HALF in V/s, 100 mV ramp time
 .param rate=20
 .param ramp={0.1/rate}

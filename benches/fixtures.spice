@@ -2,6 +2,15 @@
 * fixtures.spice  photodiode stack, electrode and store models
 * ------------------------------------------------------------------------------
 
+* ---------------------------------------------------------------- simulator
+* ngspice puts its gmin across every junction of a diode model, and the kit's
+* well diode (ddnwpsub) holds four, so the default 1e-12 S loads each well by
+* 4 pS. The comparator's release tap runs its wells at picoamps, and that load
+* alone took the ramp bench's hysteresis from 202 to 326 mV at ss, 0 C. At
+* 2e-14 S the tap sits less than 3 mV low there. 1e-14 S stopped some runs
+* with 'Timestep too small' where the comparator switches its reference.
+.option gmin=2e-14
+
 * ---------------------------------------------------------------- photodiode cell
 * P+/NWELL junction (dpantenna) with its photocurrent, and the well's own
 * junction to substrate (ddnwpsub), which collects kpar of the photocurrent.
@@ -61,18 +70,20 @@ rt0_low   trim0  vss    {10k + 1T*(code - 2*floor(code/2))}
 * moves storage by at most {dvstore} and the comparator's regenerating pair
 * (LEFT less RIGHT: LEFT leads the wake, RIGHT the release) by at most
 * {dvnode}, at their present slopes. The rate is quantised to
-* 2^L Hz (L = 0 to 17) so that the breakpoint spacing stays steady between
-* changes. Nothing of the guard connects to the circuit: it reads three nodes.
+* 2^L Hz (L = 0 to 19) so that the breakpoint spacing stays steady between
+* changes. The top rate, 2^19 Hz, keeps a step near 2 us while the pair
+* regenerates. Nothing of the guard connects to the circuit: it reads three
+* nodes.
 .subckt stepguard store plus minus dvstore=0.5m dvnode=20u
-bctl    ctl 0 v = min(17, log(max(1, max(abs(ddt(v(store)))/(2*dvstore),
+bctl    ctl 0 v = min(19, log(max(1, max(abs(ddt(v(store)))/(2*dvstore),
 +                 abs(ddt(v(plus) - v(minus)))/(2*dvnode))))/log(2))
 aguard  ctl guard levels
 rguard  guard 0 1G
 .model levels triangle(cntl_array=[0 0.99 1 1.99 2 2.99 3 3.99 4 4.99 5 5.99 6
 + 6.99 7 7.99 8 8.99 9 9.99 10 10.99 11 11.99 12 12.99 13 13.99 14 14.99 15
-+ 15.99 16 16.99 17]
++ 15.99 16 16.99 17 17.99 18 18.99 19]
 + freq_array=[1 1 2 2 4 4 8 8 16 16 32 32 64 64 128 128 256 256 512 512 1024
 + 1024 2048 2048 4096 4096 8192 8192 16384 16384 32768 32768 65536 65536
-+ 131072]
++ 131072 131072 262144 262144 524288]
 + out_low=0 out_high=0 duty_cycle=0.5)
 .ends stepguard
