@@ -8,7 +8,7 @@
 
 * ---------------------------------------------------------------- source and store
 * The stack alone charges the product store from 0 V, about 5 mV/s at 50 nA,
-* so the run is 16u/iph long (320 s at 50 nA), room for the wake at 70 C.
+* so the run is 30u/iph long (600 s at 50 nA), room for the wake at 70 C.
 xstack  vs 0 pvstack iph={iph} kpar={kpar}
 xstore  vs 0 store cvalue=10u
 
@@ -25,7 +25,7 @@ xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1
 
 .option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0
-.tran 10m {16u/iph} 0 1m
+.tran 10m {30u/iph} 0 1m
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- figures
