@@ -11,9 +11,9 @@ T {------------------------------------------------------------
 driver.sch  switch gate driver with enable interlock
 ------------------------------------------------------------} -500 -660 0 0 0.3 0.3 {}
 T {enable NAND} 0 -550 0 0 0.25 0.25 {}
-T {arming timer} -300 250 0 0 0.25 0.25 {}
-T {arming latch} 240 250 0 0 0.25 0.25 {}
-T {unarmed holds} 1100 250 0 0 0.25 0.25 {}
+T {arming timer} -420 230 0 0 0.25 0.25 {}
+T {arming latch} 180 230 0 0 0.25 0.25 {}
+T {unarmed holds} 1300 230 0 0 0.25 0.25 {}
 T {inverter and buffer} 640 -550 0 0 0.25 0.25 {}
 T {predriver and output} 1300 -550 0 0 0.25 0.25 {}
 T {MIM capacitors set every switching edge to microseconds rather than the nanoseconds of a few femtofarads.} -400 170 0 0 0.2 0.2 {}
@@ -220,148 +220,230 @@ C {lab_pin.sym} 1500 50 0 1 {name=l94 lab=VSTORE}
 C {lab_pin.sym} 1500 80 0 1 {name=l95 lab=VSTORE}
 T {gate cap, as M22} 1440 115 0 0 0.2 0.2 {}
 
-C {ipin.sym} -500 320 0 0 {name=p8 lab=RESET}
-C {ipin.sym} -500 360 0 0 {name=p9 lab=PBIAS}
-C {opin.sym} 1840 420 0 0 {name=p10 lab=ARM}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 330 0 0 {name=M24 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -320 330 0 0 {name=l101 lab=PBIAS}
-C {lab_pin.sym} -280 300 0 1 {name=l102 lab=VSTORE}
-C {lab_pin.sym} -280 330 0 1 {name=l103 lab=VSTORE}
-T {unit current, four times the anchor's} -250 335 0 0 0.2 0.2 {}
-N -280 360 -280 420 {lab=TIMER}
-N -280 420 -140 420 {lab=TIMER}
-C {sg13g2_pr/cap_cmim.sym} -280 450 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -280 420 0 1 {name=l104 lab=TIMER}
-C {lab_pin.sym} -280 480 0 1 {name=l105 lab=VSS}
-T {about 0.5 pF: three times the boosted
-anchor settling at every corner} -265 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 450 0 0 {name=M25 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 450 0 0 {name=l106 lab=RESET}
-C {lab_pin.sym} -140 450 0 1 {name=l107 lab=VSS}
-T {clears TIMER below the reset level} -100 430 0 0 0.2 0.2 {}
-N -140 480 -140 510 {lab=tclr}
-C {lab_wire.sym} -140 495 0 0 {name=l87 lab=tclr}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 540 0 0 {name=M26 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 540 0 0 {name=l108 lab=RESET}
-C {lab_pin.sym} -140 570 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} -140 540 0 1 {name=l110 lab=VSS}
-T {stacked, cuts the off leak at 70 C} -100 560 0 0 0.2 0.2 {}
-C {lab_pin.sym} -140 420 0 1 {name=l111 lab=TIMER}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M27 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 300 0 0 {name=l112 lab=PBIAS}
-C {lab_pin.sym} 220 270 0 1 {name=l113 lab=VSTORE}
-C {lab_pin.sym} 220 300 0 1 {name=l114 lab=VSTORE}
-T {quarter unit, as the anchor's} 250 305 0 0 0.2 0.2 {}
-N 220 330 220 340 {lab=dp1}
-C {lab_wire.sym} 220 335 0 0 {name=l96 lab=dp1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 370 0 0 {name=M28 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 370 0 0 {name=l115 lab=PBIAS}
-C {lab_pin.sym} 220 370 0 1 {name=l116 lab=VSTORE}
-N 220 400 220 410 {lab=dp2}
-C {lab_wire.sym} 220 405 0 0 {name=l89 lab=dp2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=M29 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 440 0 0 {name=l117 lab=PBIAS}
-C {lab_pin.sym} 220 440 0 1 {name=l118 lab=VSTORE}
-N 220 470 220 480 {lab=dp3}
-C {lab_wire.sym} 220 475 0 0 {name=l88 lab=dp3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 510 0 0 {name=M30 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 510 0 0 {name=l119 lab=PBIAS}
-C {lab_pin.sym} 220 510 0 1 {name=l120 lab=VSTORE}
-N 220 540 220 580 {lab=DET}
-N 220 580 560 580 {lab=DET}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 640 0 0 {name=M31 l=40u w=0.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 640 0 0 {name=l121 lab=TIMER}
-C {lab_pin.sym} 400 670 0 1 {name=l122 lab=VSS}
-C {lab_pin.sym} 400 640 0 1 {name=l123 lab=VSS}
-T {the anchor's diode device at the
-anchor's current: trips as TIMER
-reaches the anchor voltage} 300 700 0 0 0.2 0.2 {}
-N 400 580 400 610 {lab=DET}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 640 0 0 {name=M32 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 640 0 0 {name=l124 lab=ARM}
-C {lab_pin.sym} 580 670 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 580 640 0 1 {name=l126 lab=VSS}
-T {thick-oxide hold, lets
-go below about 0.45 V} 590 690 0 0 0.2 0.2 {}
-N 560 580 580 580 {lab=DET}
-N 580 580 580 610 {lab=DET}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 490 0 0 {name=M33 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 490 0 0 {name=l127 lab=BIAS_OK}
-C {lab_pin.sym} 580 460 0 1 {name=l128 lab=VSTORE}
-C {lab_pin.sym} 580 490 0 1 {name=l129 lab=VSTORE}
-T {disarms while the bias is off,
-thin oxide, from 0.2 V} 600 440 0 0 0.2 0.2 {}
-N 580 520 580 580 {lab=DET}
-C {lab_wire.sym} 480 580 0 0 {name=l99 lab=DET}
-C {sg13g2_pr/cap_cmim.sym} 700 640 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 610 0 1 {name=l130 lab=DET}
-C {lab_pin.sym} 700 670 0 1 {name=l131 lab=VSS}
-T {about 25 fF} 715 675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 490 0 0 {name=M34 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 490 0 0 {name=l132 lab=DET}
-C {lab_pin.sym} 860 460 0 1 {name=l133 lab=VSTORE}
-C {lab_pin.sym} 860 490 0 1 {name=l134 lab=VSTORE}
-T {ARM inverter: thick-oxide pull-up and a
-small thin-oxide pull-down, so that DET's
-quarter unit need not carry gate tunnelling} 880 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 640 0 0 {name=M35 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 640 0 0 {name=l135 lab=DET}
-C {lab_pin.sym} 860 670 0 1 {name=l136 lab=VSS}
-C {lab_pin.sym} 860 640 0 1 {name=l137 lab=VSS}
-N 860 520 860 570 {lab=ARM}
-N 860 570 860 610 {lab=ARM}
-N 860 570 1000 570 {lab=ARM}
-N 1000 570 1000 610 {lab=ARM}
-C {lab_wire.sym} 930 570 0 0 {name=l97 lab=ARM}
-C {sg13g2_pr/cap_cmim.sym} 1000 640 0 0 {name=C11 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 610 0 1 {name=l138 lab=ARM}
-C {lab_pin.sym} 1000 670 0 1 {name=l139 lab=VSS}
-T {about 25 fF} 1015 675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 330 0 0 {name=M36 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 360 0 1 {name=l140 lab=SLEEP}
-C {lab_pin.sym} 1180 330 0 0 {name=l141 lab=ARM}
-C {lab_pin.sym} 1220 300 0 1 {name=l142 lab=VSTORE}
-C {lab_pin.sym} 1220 330 0 1 {name=l143 lab=VSTORE}
-T {SLEEP at storage until armed} 1250 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M37 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 420 0 1 {name=l144 lab=SNAP}
-C {lab_pin.sym} 1180 450 0 0 {name=l145 lab=ARMB}
-C {lab_pin.sym} 1220 480 0 1 {name=l146 lab=VSS}
-C {lab_pin.sym} 1220 450 0 1 {name=l147 lab=VSS}
-T {SNAP low until armed} 1250 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 570 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 540 0 1 {name=l148 lab=AWAKE}
-C {lab_pin.sym} 1180 570 0 0 {name=l149 lab=ARMB}
-C {lab_pin.sym} 1220 600 0 1 {name=l150 lab=VSS}
-C {lab_pin.sym} 1220 570 0 1 {name=l151 lab=VSS}
-T {AWAKE low until armed} 1250 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 620 0 0 {name=M43 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -320 620 0 0 {name=l72 lab=DET}
-C {lab_pin.sym} -280 590 0 1 {name=l71 lab=VSTORE}
-C {lab_pin.sym} -280 620 0 1 {name=l70 lab=VSTORE}
-C {lab_pin.sym} -280 650 0 1 {name=l69 lab=TIMER}
-T {once DET starts to fall, fills
-TIMER at once, so the latch
-snaps instead of following it} -240 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 330 0 0 {name=M39 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 330 0 0 {name=l86 lab=ARM}
-C {lab_pin.sym} 1020 300 0 1 {name=l85 lab=VSTORE}
-C {lab_pin.sym} 1020 330 0 1 {name=l84 lab=VSTORE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=M40 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 450 0 0 {name=l83 lab=ARM}
-C {lab_pin.sym} 1020 450 0 1 {name=l82 lab=VSS}
-C {lab_pin.sym} 1020 480 0 1 {name=l81 lab=VSS}
-N 1020 360 1020 420 {lab=ARMB}
-C {lab_wire.sym} 1020 390 0 1 {name=l80 lab=ARMB}
-C {sg13g2_pr/cap_cmim.sym} 1100 640 0 0 {name=C13 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 610 0 1 {name=l68 lab=ARMB}
-C {lab_pin.sym} 1100 670 0 1 {name=l67 lab=VSS}
-T {about 25 fF, ARMB's edge
-over microseconds} 1115 675 0 0 0.2 0.2 {}
-T {ARMB inverter} 1050 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 450 0 0 {name=C12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 420 0 1 {name=l152 lab=GATE}
-C {lab_pin.sym} 1560 480 0 1 {name=l153 lab=VSTORE}
+N -500 280 -380 280 {lab=VSTORE}
+N -380 280 -120 280 {lab=VSTORE}
+N -120 280 280 280 {lab=VSTORE}
+N 280 280 400 280 {lab=VSTORE}
+N 400 280 540 280 {lab=VSTORE}
+N 540 280 940 280 {lab=VSTORE}
+N 940 280 1400 280 {lab=VSTORE}
+N 1400 280 1600 280 {lab=VSTORE}
+N 1600 280 1790 280 {lab=VSTORE}
+N 1790 280 2140 280 {lab=VSTORE}
+N -500 810 -380 810 {lab=VSS}
+N -380 810 -280 810 {lab=VSS}
+N -280 810 -60 810 {lab=VSS}
+N -60 810 340 810 {lab=VSS}
+N 340 810 600 810 {lab=VSS}
+N 600 810 800 810 {lab=VSS}
+N 800 810 940 810 {lab=VSS}
+N 940 810 1060 810 {lab=VSS}
+N 1060 810 1600 810 {lab=VSS}
+N 1600 810 1700 810 {lab=VSS}
+N 1700 810 1880 810 {lab=VSS}
+N 1880 810 2030 810 {lab=VSS}
+N 2030 810 2140 810 {lab=VSS}
+N -500 330 -420 330 {lab=PBIAS}
+N -380 280 -380 300 {lab=VSTORE}
+N -380 300 -380 330 {lab=VSTORE}
+N -380 360 -380 420 {lab=TIMER}
+N -380 420 -120 420 {lab=TIMER}
+N -120 420 -60 420 {lab=TIMER}
+N -60 420 60 420 {lab=TIMER}
+N -60 420 -60 450 {lab=TIMER}
+N -60 510 -60 810 {lab=VSS}
+N -380 420 -380 460 {lab=TIMER}
+N -380 490 -280 490 {lab=VSS}
+N -280 490 -280 810 {lab=VSS}
+N -380 520 -380 535 {lab=tclr}
+N -380 535 -380 540 {lab=tclr}
+N -380 570 -380 600 {lab=VSS}
+N -380 600 -380 810 {lab=VSS}
+N -500 490 -440 490 {lab=RESET}
+N -440 490 -420 490 {lab=RESET}
+N -440 490 -440 570 {lab=RESET}
+N -440 570 -420 570 {lab=RESET}
+N 180 330 220 330 {lab=PBIAS}
+N 220 330 240 330 {lab=PBIAS}
+N 220 330 220 410 {lab=PBIAS}
+N 220 410 220 490 {lab=PBIAS}
+N 220 490 220 570 {lab=PBIAS}
+N 280 330 400 330 {lab=VSTORE}
+N 220 410 240 410 {lab=PBIAS}
+N 280 410 400 410 {lab=VSTORE}
+N 220 490 240 490 {lab=PBIAS}
+N 280 490 400 490 {lab=VSTORE}
+N 220 570 240 570 {lab=PBIAS}
+N 280 570 400 570 {lab=VSTORE}
+N 400 280 400 330 {lab=VSTORE}
+N 400 330 400 410 {lab=VSTORE}
+N 400 410 400 490 {lab=VSTORE}
+N 400 490 400 570 {lab=VSTORE}
+N 280 280 280 300 {lab=VSTORE}
+N 280 360 280 375 {lab=dp1}
+N 280 375 280 380 {lab=dp1}
+N 280 440 280 455 {lab=dp2}
+N 280 455 280 460 {lab=dp2}
+N 280 520 280 535 {lab=dp3}
+N 280 535 280 540 {lab=dp3}
+N 280 600 280 620 {lab=DET}
+N 180 620 280 620 {lab=DET}
+N 280 620 340 620 {lab=DET}
+N 340 620 540 620 {lab=DET}
+N 540 620 600 620 {lab=DET}
+N 600 620 800 620 {lab=DET}
+N 800 620 880 620 {lab=DET}
+N 340 620 340 650 {lab=DET}
+N 340 680 340 710 {lab=VSS}
+N 340 710 340 810 {lab=VSS}
+N 800 620 800 650 {lab=DET}
+N 800 680 800 710 {lab=VSS}
+N 800 710 800 810 {lab=VSS}
+N 840 680 940 680 {lab=ARM}
+N 540 280 540 300 {lab=VSTORE}
+N 540 300 540 330 {lab=VSTORE}
+N 540 360 540 620 {lab=DET}
+N 600 620 600 650 {lab=DET}
+N 600 710 600 810 {lab=VSS}
+N 880 330 900 330 {lab=DET}
+N 880 330 880 620 {lab=DET}
+N 880 620 880 760 {lab=DET}
+N 880 760 900 760 {lab=DET}
+N 940 280 940 300 {lab=VSTORE}
+N 940 300 940 330 {lab=VSTORE}
+N 940 360 940 500 {lab=ARM}
+N 940 500 940 680 {lab=ARM}
+N 940 680 940 730 {lab=ARM}
+N 940 760 940 790 {lab=VSS}
+N 940 790 940 810 {lab=VSS}
+N 940 500 1060 500 {lab=ARM}
+N 1060 500 1180 500 {lab=ARM}
+N 1060 500 1060 530 {lab=ARM}
+N 1060 590 1060 810 {lab=VSS}
+N 1320 470 1340 470 {lab=ARM}
+N 1340 470 1540 470 {lab=ARM}
+N 1340 330 1340 470 {lab=ARM}
+N 1340 330 1360 330 {lab=ARM}
+N 1400 280 1400 300 {lab=VSTORE}
+N 1400 300 1400 330 {lab=VSTORE}
+N 1400 360 1400 390 {lab=SLEEP}
+N 1820 560 1820 690 {lab=ARMB}
+N 1820 690 1840 690 {lab=ARMB}
+N 1880 620 1880 660 {lab=SNAP}
+N 1880 690 1880 720 {lab=VSS}
+N 1880 720 1880 810 {lab=VSS}
+N 1970 560 1970 690 {lab=ARMB}
+N 1970 690 1990 690 {lab=ARMB}
+N 2030 620 2030 660 {lab=AWAKE}
+N 2030 690 2030 720 {lab=VSS}
+N 2030 720 2030 810 {lab=VSS}
+N -120 280 -120 300 {lab=VSTORE}
+N -120 300 -120 330 {lab=VSTORE}
+N -120 360 -120 420 {lab=TIMER}
+N 1540 330 1560 330 {lab=ARM}
+N 1540 330 1540 470 {lab=ARM}
+N 1540 470 1540 690 {lab=ARM}
+N 1540 690 1560 690 {lab=ARM}
+N 1600 280 1600 300 {lab=VSTORE}
+N 1600 300 1600 330 {lab=VSTORE}
+N 1600 360 1600 560 {lab=ARMB}
+N 1600 560 1600 660 {lab=ARMB}
+N 1600 690 1600 720 {lab=VSS}
+N 1600 720 1600 810 {lab=VSS}
+N 1600 560 1670 560 {lab=ARMB}
+N 1670 560 1700 560 {lab=ARMB}
+N 1700 560 1820 560 {lab=ARMB}
+N 1820 560 1970 560 {lab=ARMB}
+N 1700 560 1700 590 {lab=ARMB}
+N 1700 650 1700 810 {lab=VSS}
+N 1790 280 1790 310 {lab=VSTORE}
+N 1790 370 1790 400 {lab=GATE}
+
+C {lab_pin.sym} -500 280 0 0 {name=l101 lab=VSTORE}
+C {lab_pin.sym} -500 810 0 0 {name=l102 lab=VSS}
+C {ipin.sym} -500 490 0 0 {name=p8 lab=RESET}
+C {ipin.sym} -500 330 0 0 {name=p9 lab=PBIAS}
+C {opin.sym} 1180 500 0 0 {name=p10 lab=ARM}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 330 0 0 {name=M24 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit current, four times
+the anchor's} -369 372 0 0 0.2 0.2 {}
+C {lab_pin.sym} 60 420 0 1 {name=l103 lab=TIMER}
+C {sg13g2_pr/cap_cmim.sym} -60 480 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {about 0.5 pF: three times
+the boosted anchor
+settling at every corner} -45 522 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 490 0 0 {name=M25 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears TIMER below
+the reset level} -265 476 0 0 0.2 0.2 {}
+C {lab_wire.sym} -380 535 0 0 {name=l87 lab=tclr}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 570 0 0 {name=M26 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, cuts the
+off leak at 70 C} -265 556 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 330 0 0 {name=l104 lab=PBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 330 0 0 {name=M27 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 410 0 0 {name=M28 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 490 0 0 {name=M29 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 570 0 0 {name=M30 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 280 375 0 0 {name=l96 lab=dp1}
+C {lab_wire.sym} 280 455 0 0 {name=l89 lab=dp2}
+C {lab_wire.sym} 280 535 0 0 {name=l88 lab=dp3}
+T {quarter unit,
+as the anchor's} 410 395 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 620 0 0 {name=l105 lab=DET}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 680 0 0 {name=M31 l=40u w=0.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 680 0 0 {name=l106 lab=TIMER}
+T {the anchor's diode device at
+the anchor's current: trips
+as TIMER reaches the
+anchor voltage} 351 722 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 680 0 1 {name=M32 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {thick-oxide hold,
+lets go below
+about 0.45 V} 789 722 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 330 0 0 {name=M33 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 330 0 0 {name=l107 lab=BIAS_OK}
+T {disarms while the bias
+is off, thin oxide,
+from 0.2 V} 551 372 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 680 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {about 25 fF} 615 722 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 330 0 0 {name=M34 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ARM inverter: thick-oxide
+pull-up and a small thin-oxide
+pull-down, so that DET's
+quarter unit need not carry
+gate tunnelling} 951 372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 760 0 0 {name=M35 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 560 0 0 {name=C11 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {about 25 fF} 1075 602 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 470 0 0 {name=l108 lab=ARM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 330 0 0 {name=M36 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 390 0 1 {name=l109 lab=SLEEP}
+T {SLEEP at storage
+until armed} 1411 415 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 690 0 0 {name=M37 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 620 0 1 {name=l110 lab=SNAP}
+T {SNAP low
+until armed} 1891 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2010 690 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2030 620 0 1 {name=l111 lab=AWAKE}
+T {AWAKE low
+until armed} 2041 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 330 0 0 {name=M43 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 330 0 0 {name=l112 lab=DET}
+T {once DET starts to fall,
+fills TIMER at once, so
+the latch snaps instead
+of following it} -25 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 330 0 0 {name=M39 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 690 0 0 {name=M40 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ARMB inverter} 1611 372 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1670 560 0 0 {name=l113 lab=ARMB}
+C {sg13g2_pr/cap_cmim.sym} 1700 620 0 0 {name=C13 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {about 25 fF,
+ARMB's edge over
+microseconds} 1715 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1790 340 2 1 {name=C12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1790 400 0 1 {name=l114 lab=GATE}
 T {about 1 pF: GATE follows a 1000 V/s
-storage rise from 0.2 V at ss, 0 C} 1575 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1840 420 0 0 {name=l154 lab=ARM}
+storage rise from 0.2 V at ss, 0 C} 1890 326 0 0 0.2 0.2 {}
