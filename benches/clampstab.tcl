@@ -96,7 +96,6 @@ simulate settle [join [list \
     $header \
     [circuit 1 500p "{$iph + 8n}"] \
     "xguard   vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u" \
-    "xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m" \
     ".option method=gear interp" \
     ".control" \
     [wells] \

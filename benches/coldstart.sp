@@ -23,7 +23,6 @@ xload   load 0 electrode
 * comparator's pair (LEFT less RIGHT), whose swing carries the
 * regeneration. The longest step, 0.5p/iph, is 0.7 mV of storage at the stack's slope.
 xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
-xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
 
 .option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0

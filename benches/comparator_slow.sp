@@ -35,7 +35,6 @@ xload    load 0 electrode
 
 * The guard holds each step to 0.5 mV of storage and 20 uV on the pair.
 xguard   vs xcomp.left xcomp.right stepguard dvstore=0.5m dvnode=20u
-xarmguard vs xdriver.timer xdriver.det stepguard dvstore=0.5m dvnode=1m
 
 .option method=gear reltol=1e-4
 .save v(vs) v(half) v(vref) v(trip) v(gate) i(vmeter)

@@ -35,7 +35,6 @@ xalone   alone 0 halfalone divider
 * each step to 0.5 mV of storage and to 20 uV on the comparator's pair. The
 * 40 mV step is written as eight 5 mV pieces, each corner a breakpoint.
 xguard   vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
-xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
 
 .option method=gear reltol=1e-4
 .tran 10u 345m 0 50u

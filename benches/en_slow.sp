@@ -35,7 +35,6 @@ xload    loadside 0 electrode
 * ramps an XSPICE triangle source, whose rate in Hz is its control level,
 * sets a breakpoint every 0.5 mV of EN. It connects to nothing.
 xguard   vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
-xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
 vtick    tickcontrol 0 PWL(0 0  20m 0  20.001m 1.2meg  21m 1.2meg  21.001m 0
 +                          26m 0  26.001m 1.2meg  27m 1.2meg  27.001m 0
 +                          32m 0  32.001m 120k  42m 120k  42.001m 0

@@ -27,7 +27,6 @@ xload    load 0 electrode
 * 5 us a step as the ramp bench; the guard holds each step to 0.5 mV of
 * storage and to 20 uV on the comparator's pair.
 xguard   vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
-xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
 .option method=gear reltol=1e-4
 .save v(vs) v(supply) v(xdut.gate) v(en)
 .tran 10u {tstop} 0 5u

@@ -24,7 +24,6 @@ xload   load 0 electrode
 * The guard also holds each step to 20 uV on the comparator's pair (LEFT
 * less RIGHT), whose swing carries the wake's and the release's regeneration.
 xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
-xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- wake and release

@@ -44,9 +44,9 @@ cbias_ok bias_ok 0 2f
 creset reset 0 2f
 
 .save v(vstore) v(bias_ok) i(vpunit)
-* 2 mV of storage a step on the ramp, and at most 0.5 ms, so that a core
+* 2 mV of storage a step on the ramp, and at most 0.1 ms, so that a core
 * that starts late from leakage snaps within a step it can follow
-.tran {0.00005/ramp} {1.2/ramp+0.3} 0 {min(2m/ramp, 0.5m)}
+.tran {0.00005/ramp} {1.2/ramp+0.3} 0 {min(2m/ramp, 0.1m)}
 
 .control
 run

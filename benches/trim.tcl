@@ -49,7 +49,6 @@ proc ramp {tag code temp full} {
     # pair (LEFT less RIGHT), whose swing carries the wake's and the release's
     # regeneration
     puts $channel "xguard vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u"
-    puts $channel "xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m"
     puts $channel ".option method=gear reltol=1e-4"
     puts $channel ".save v(vs) v(xdut.gate)"
     puts $channel ".control"
