@@ -6,9 +6,12 @@ sourcewake connects an electrode load to a photodiode-charged store once the sto
 disconnects it 200 mV lower. It has no supply other than the store. A halving divider of identical
 diode-connected PMOS is compared with a trimmed MOS reference, so the threshold is a ratio of like
 devices and one reference. A shunt clamp on the untrimmed reference core caps the store above 1.22 V.
-This revision is the third cut: the switch and driver are drawn and simulated from their extracted
-netlists, the other blocks from their schematics. Its results and open items are in the README,
-sections 2 and 5, and in signoff/pending.
+The driver arms only after a timer that counts from the reference's own current, so a store that
+rises at any pace wakes at the threshold, and every state node returns to its sleeping value when
+the store collapses. This revision is the fourth cut: the switch is drawn and simulated from its
+extracted netlist, the other blocks from their schematics; the driver and the comparator are to be
+drawn again on their present schematics. Its results and open items are in the README, section 2,
+and in signoff/pending.
 
 ## 2 Pins
 
@@ -42,34 +45,46 @@ The macro contains seven leaf cells, wired by cells/sourcewake.spice.
 
 | Block | Function | Draw at 1.2 V, tt, 27 C |
 |---|---|---|
-| ibias | Oguey-type self-biased reference, about 1 nA a unit, DC start-up, BIAS_OK | 1.19 nA |
-| vref | HV minus LV threshold reference at 0.55 V with a 16-step follower trim | 0.93 nA |
-| divider | four diode-connected PMOS in their own wells, balanced by MIM capacitors | 0.25 nA |
-| comparator | NMOS pair into a cross-coupled load that regenerates 5.7 mV above VREF at HALF (5.5 mV below on the way down while asleep), a 42-unit hold that moves the falling trip to 99 mV below VREF while AWAKE, ratioed output stage | 4.52 nA |
+| ibias | Oguey-type self-biased reference, about 1 nA a unit, DC start-up; a bias-running detector behind a thick-oxide level gate gives BIAS_OK and RESET | 1.27 nA |
+| vref | HV minus LV threshold reference at 0.55 V with a 16-step follower trim; a unit of boost current on its anchor until the driver arms | 0.92 nA, armed |
+| divider | two diode arms of 0.15/640 um PMOS, each in one well tied to its source, the lower well's junction in the top level, balanced by a MIM capacitor | 0.98 nA |
+| comparator | NMOS pair into diodes and a 1.2x cross-coupled pair; while AWAKE the reference side moves from VREF to a tap at 5/6 of VREF on six like diodes, copied from VREF by a two-stage buffer | 3.94 nA |
 | clamp | 1:7 pair onset at VREF0 + 60 mV, linearised HV shunt | 1.29 nA |
-| driver | HV NAND and inverter stages at nanoamps with MIM-loaded nodes and thick-oxide gate capacitors on the NAND's stack nodes, LV last stage; until BIAS_OK rises a 2/0.13 um PMOS holds HOLD and an 8/0.13 um pull-up holds GATE at storage from 0.2 V of storage | 0.60 nA at 1.32 V (driver_slow, before BIAS_OK) |
-| switch | LV PMOS, 190 um / 0.3 um in 40 fingers | 1.09 nA leakage |
+| driver | arming timer and latch, thin-oxide holds until armed, HV NAND of TRIP, EN and ARM, HV inverter stages, LV last stage with 1 pF from GATE to storage | no bench of its own; inside the whole macro's draw |
+| switch | LV PMOS, 190 um / 0.3 um in 40 fingers | 1.19 nA leakage, open with storage across it |
 
-The block draws are from the block benches at the typical corner (ibias_current, vref_code,
-divider_step, clamp_dc), run with `signoff sim` while each cell was designed; the comparator's and
-the driver's are from `signoff sim signoff/sourcewake.toml comparator_trip --corner tt` and the same
-for driver_slow, run on 2026-12-24 on the netlists of this revision. The comparator's trip points are on a
-20 V/s ramp at HALF; its wake delay for a 10 mV step at HALF is 71.6 us. The whole macro draws
-7.43 nA at 1.2 V with EN low (iq bench at tt, row quiescent, clean-clone CI run of commit 5cadd64).
+The block draws are from the block benches at the typical corner, run with `signoff sim` on the
+netlists of this revision on 2026-12-25: ibias_current, vref_code (all five trim copies armed),
+divider_step (`make divider-corners`), comparator_trip, clamp_dc and switch_leak (on the extracted
+switch). Each bench holds its block at its own
+bias and loads, so the draws do not add up to the whole macro's. The comparator trips 5.8 mV above VREF at HALF rising asleep and 96.0 mV below it falling
+awake, and its delay for a 10 mV step at HALF is 27.2 us with its wire estimates (comparator_trip,
+tt). The whole macro draws 8.39 nA at 1.2 V with EN low and 8.95 nA at 1.05 V with EN high while it
+waits (iq bench at tt).
 
 ## 5 Operation
 
-From 0 V the stack charges the store with the switch off. Once the bias runs, BIAS_OK rises and TRIP
-decides. At 1.10 V TRIP snaps high, GATE falls and AWAKE lowers the comparator's trip point by 100 mV at
-HALF. The store then discharges into the electrode until 0.90 V, where TRIP falls and GATE returns to
-VSTORE. EN low at any time opens the switch. Above 1.22 V the clamp shunts the surplus photocurrent
-whatever EN is.
+From 0 V the stack charges the store with the switch off. Below about 0.45 V every state node is held
+asleep by thin-oxide devices that conduct there. Once the current reference runs, BIAS_OK rises and
+RESET falls, and the arming timer starts: one bias unit charges a 0.5 pF capacitor until it reaches the
+voltage of the reference's anchor diode, which a copy of that diode detects. Meanwhile the anchor gets
+a unit more current, so VREF settles within a fraction of the timer's run and from above. When the
+timer trips, the latch snaps, ARM rises and TRIP decides from then on; a store already above the
+threshold wakes at once.
+
+At 1.10 V TRIP snaps high, GATE falls and AWAKE moves the comparator's reference to the tap at 5/6 of
+VREF. The store then discharges into the electrode until 0.90 V, where TRIP falls and GATE returns to
+VSTORE. A store too small to hold the electrode collapses to 0.15 to 0.3 V, where the half-on switch
+carries the stack's current. The arming latch's thick-oxide holds let go there, the driver falls
+asleep, and the store rises again as from a cold start. EN low at any time opens the switch. Above
+1.22 V the clamp shunts the surplus photocurrent whatever EN is.
 
 ## 6 Pictures
 
 The comparator and the driver as drawn in xschem (doc/cells/comparator.png, doc/cells/driver.png)
-and the drawn switch, driver and comparator (doc/layout/CELL.png) show the circuits behind the
-figures above. The pictures are generated from the sources by `make cell-pictures` and
+show the circuits behind the figures above, and the switch's layout (doc/layout/switch.png) the
+switch as extracted. The driver's and the comparator's layout pictures in doc/layout/ are of the
+third cut and do not show the present circuits. The pictures are generated from the sources by `make cell-pictures` and
 `make layout-png`.
 
 ![comparator](cells/comparator.png)

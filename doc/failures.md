@@ -90,6 +90,6 @@ ngspice runs of decks copied from their run folders.
 | The restart could not be judged from 0.2 V: the store stops falling at 0.16 to 0.27 V, where the half-on switch carries the stack's current. | Physics of the collapse: the switch lets go only once its gate rises from there. | The coldstart bench judges the second start from 0.2 V above the lowest storage after the collapse, as the first is judged from 0.2 V above 0 V. The gate returns within 50 mV of the lowest storage. |
 | The sign-off tool rejected the kit's ddnwpsub in the divider's netlist, and the isolbox route it accepts stopped the ff cold start at 200 nA. | The tool knows isolbox but not ddnwpsub as a kit device; with its isolated p-well shorted to the well, the isolbox stopped ngspice at the first wake. | The lower well's ddnwpsub is placed in the top level beside the divider. |
 | With the upper well's junction in, the 0.1 V/s slope run stopped at the arming (tt, 0.573 V). | Bisected: the run completes without that diode, which lies across the store itself. | Left out; the store and the stack's wells swamp its 100 fF and picoamps. |
-| Slow rises stopped at the arming snap, at 0.49 to 0.65 V, naming the divider's well diode. | Bisected on the slopes deck: with a second step guard on TIMER less DET at 10 mV a step the stop moved; at 1 mV a step the runs at ss, 0 C and ff, 70 C complete. A MIM on okq (1 pF), on ARMB and on the reference's boost node give those edges microseconds. | Every whole-macro bench carries the arming guard. The 0.1 V/s run at ff, 70 C still stops (listed in signoff/pending). |
+| Slow rises stopped at the arming snap, at 0.49 to 0.65 V, naming the divider's well diode. | Bisected on the slopes deck: with a second step guard on TIMER less DET at 10 mV a step the stop moved; at 1 mV a step the runs at ss, 0 C and ff, 70 C complete. A MIM on okq (1 pF), on ARMB and on the reference's boost node give those edges microseconds. | The slopes bench and the product cold start carry the arming guard, the benches that rise slowly through the arming. The slopes rows at ss, 0 C and ff, 70 C complete; the whole slope matrix has not been run (signoff/pending). |
 | Two macros in one iq deck stopped at 4.9 ms at ff, 70 C, though each alone ran. | The deck had no step guard and two arming edges. | One macro: EN low at 1.2 V, then storage at 1.05 V and EN high for the waiting draw. |
-| Slow EN edges draw 4 to 24 nA above the steady level before the gate moves (en_slow bench, tt). | The NAND, SNAP and HOLD stages follow EN through mid-rail at its own pace. | Open. A six-device thick-oxide Schmitt trigger on EN (0.3/40 um throughout) made it 138 nA, because its feedback devices pass tens of nanoamps when on; a bias-starved Schmitt is the next attempt. |
+| Slow EN edges draw 3.3 to 30.7 nA above the steady level before the gate moves (en_slow bench, tt, ss and ff). | The NAND, SNAP and HOLD stages follow EN through mid-rail at its own pace. | Open. A six-device thick-oxide Schmitt trigger on EN (0.3/40 um throughout) made it 138 nA, because its feedback devices pass tens of nanoamps when on; a bias-starved Schmitt is the next attempt. |
