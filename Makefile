@@ -14,7 +14,7 @@ ROW_BENCHES   := iq ramp trim coldstart cycle clamp clampstab startup delay ron 
                  slopes en_slow
 BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
                  comparator_trip clamp_dc clamp_loop driver_edge driver_slow \
-                 well_junction
+                 well_junction switch_leak
 
 .PHONY: all netlist test tcltest signoff run benches records \
         sweep-kpar product-ramp-hot clamp-codes iq-hot en-toggle \
