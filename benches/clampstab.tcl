@@ -119,12 +119,16 @@ foreach node [dict keys $voltages] {
 # The first operating point takes the settling run's feed, so that it lies
 # at the nodesets. The feed is then set from the draw and the stack current
 # there and corrected four times by the shunt's error, so that the shunt
-# sinks {iph} at the settled level.
+# sinks {iph} at the settled level. At the slow corner, cold, the NAND's
+# stack nodes in the driver are held by femtoamps and still sit 0.36 V from
+# their DC level at the end of the settling run, so Newton needs more than
+# the default 100 iterations to reach the operating point from the nodesets.
 set output [simulate loop [join [list \
     "* clampstab loop, iph $iph, store $cstore" \
     $header \
     [circuit 0 $cstore "{$iph + 8n}"] \
     [nodeset::lines $voltages] \
+    ".option itl1=500" \
     ".param iph=$iph" \
     ".csparam iph={iph}" \
     ".control" \

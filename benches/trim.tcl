@@ -49,6 +49,9 @@ proc ramp {tag code temp full} {
     # pair (LEFT less RIGHT), whose swing carries the wake's and the release's
     # regeneration
     puts $channel "xguard vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u"
+    # and to 1 mV on TIMER less DET, where the arming latch snaps on the
+    # pre-charge, as in the ramp bench
+    puts $channel "xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m"
     puts $channel ".option method=gear reltol=1e-4"
     puts $channel ".save v(vs) v(xdut.gate)"
     puts $channel ".control"
