@@ -21,6 +21,9 @@ xload   load 0 electrode
 * to 0.5 mV of storage and to 20 uV on the comparator's pair (LEFT less
 * RIGHT), whose swing carries the regeneration (EN low keeps the switch off).
 xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
+* The arming latch snaps near 0.55 V; at ff with code 15 the run stopped
+* there without a guard on TIMER less DET.
+xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
 
 .option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0

@@ -347,7 +347,7 @@ its repair and the run that covers it.
      - medium
      - The README's section on simulating the transistor macro names the
        guards, the nodes they read and the steps they set.
-     - README, section 4
+     - README, section 3
    * - R2.8
      - Generators of drawn cells remained; the failure record disagreed with
        the netlists; the start-up injector left on at ff, 70 C was not
@@ -356,4 +356,5 @@ its repair and the run that covers it.
      - low
      - Generators of the drawn cells removed; record corrected; injector
        listed; iq prints the waiting draw; `make product-coldstart`.
-     - iq bench; `make product-coldstart` (recorded)
+     - iq bench; `make product-coldstart` (written, its run still open in
+       signoff/pending)

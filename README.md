@@ -5,49 +5,83 @@ storage node that four series on-chip photodiodes charge, holds an electrode loa
 charges, connects it through an LV PMOS switch when the storage reaches 1.10 V, and opens it again
 200 mV lower. Every block runs on nanoamps, and the storage node is its only supply.
 
-The wake threshold is a ratio. A divider of four identical diode-connected PMOS, each in its own well
-tied to its source, gives HALF = VSTORE/2 by symmetry, and a hysteretic comparator holds HALF against one
-trimmed MOS reference. A shunt clamp keyed to the untrimmed reference core caps the storage above
-1.22 V. The wake path is interlocked: the driver pulls the switch gate low only for TRIP, EN and
-BIAS_OK together, and with nothing biased the gate follows storage by leakage ratio.
+The wake threshold is a ratio. A divider of two like arms of diode-connected PMOS, each arm in its
+own well tied to its source, gives HALF = VSTORE/2 by symmetry, and a regenerating comparator holds
+HALF against one trimmed MOS reference. While the macro is awake the comparator's reference side
+moves to a tap at 5/6 of VREF, so the release comes at a fixed ratio below the wake. A shunt clamp
+keyed to the untrimmed reference core caps the storage above 1.22 V.
+
+The wake path is interlocked. The driver pulls the switch gate low only for TRIP, EN and ARM
+together. ARM rises once an arming timer, charged by one bias unit from the moment the current
+reference runs (BIAS_OK high, RESET low), reaches the voltage of the reference's anchor diode;
+until then a unit more current charges that anchor, so VREF has settled from above before TRIP may
+act. A store that rises in microseconds therefore wakes at the threshold, not on the way up. Below
+about 0.45 V of storage thin-oxide holds keep every state node at its sleeping value and the
+thick-oxide holds of the arming latch let go, so a store that empties into the electrode starts
+again as from a cold start. With nothing biased the gate follows storage by leakage ratio and by a
+1 pF capacitor to storage.
 
 ```
- VSTORE ─┬───────────┬───────────┬───────────┬──────────────┐
-         │           │           │           │              │
-     ┌───┴───┐   ┌───┴───┐   ┌───┴─────┐ ┌───┴──────────┐ ┌─┴──────┐
-     │ ibias ├──►│ vref  │   │ divider │ │ clamp        │ │ switch ├── VLOAD
-     └─┬───┬─┘   └─┬─▲───┘   └───┬─────┘ │ senses HALF  │ └─▲──────┘
-       │   │   VREF│ └ TRIM[3:0] │ HALF  │ against VREF0│   │ GATE
-       │   │ bias ┌▼─────────────▼┐      └──────────────┘   │
-       │   └─────►│  comparator   │                         │
-       │          └─┬─────────▲───┘                         │
-       │        TRIP│         │AWAKE                        │
-       │          ┌─▼─────────┴───┐                         │
-       └─BIAS_OK─►│    driver     ├─────────────────────────┘
-                  └───────▲───────┘
-                          EN
+ VSTORE ─┬────────────┬─────────────────┬───────────────┬───────────────┐
+         │            │                 │               │               │
+     ┌───┴───┐    ┌───┴────┐      ┌─────┴─────┐  ┌──────┴───────┐   ┌───┴────┐
+     │ ibias ├───►│  vref  │      │  divider  │  │    clamp     │   │ switch ├── VLOAD
+     └┬─┬─┬──┘    └▲─┬───▲─┘      └─────┬─────┘  │ senses HALF  │   └───▲────┘
+      │ │ │        │ │   └ TRIM[3:0]    │ HALF   │ against VREF0│       │
+      │ │ │     ARM│ │VREF              │        └──────────────┘       │
+      │ │ │  bias  │┌▼──────────────────▼┐                              │
+      │ │ └────────┼►    comparator      │                              │
+      │ │          │└──┬─────────────▲───┘                              │
+      │ │          │   │TRIP         │AWAKE                             │
+      │ │          │┌──▼─────────────┴───┐                              │
+      │ └─BIAS_OK──┼►                    │             GATE             │
+      └───RESET────┼►       driver       ├──────────────────────────────┘
+                   └┤                    │
+                    └─────────▲──────────┘
+                              EN
 ```
 
-This is the third cut. It is not signed off: the switch and the driver are drawn, matched and simulated from their extracted netlists, the comparator is drawn and matched but still too slow for its share of the wake delay, the model is not made yet, and a few items are still open (section 2).
+ARM runs from the driver back to the reference, where it ends the anchor's boost current.
+
+This is the fourth cut. It is not signed off. The switch is drawn, matched and simulated from its
+extracted netlist. The driver and the comparator were changed in this cut (the arming timer and
+latch, the unarmed holds, the GATE capacitor, the faster comparator with its buffered release tap),
+so their layouts, drawn for the third cut, no longer match them and they run on their schematics
+until they are drawn again. The model is not made yet, and the other open items are listed in
+signoff/pending (section 2).
 
 ## 1 Commands
 
-The two commands below are the entry points. Both build the seven xschem cells into netlists first.
+The two commands below are the entry points. Both build the seven xschem cells into netlists and
+the drawn layouts first.
 
 | Command | What it does |
 |---|---|
-| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store charged to 1.0 V by a 1 mA bench source, then carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count (252 s of wall time in a clean clone of commit 5cadd64). |
-| `make test` | The Tcl tests of the measurement code, then `signoff run signoff/sourcewake.toml`. |
+| `make run` | The whole circuit's product cycle at the typical corner: the 10 uF store charged to 1.0 V by a 1 mA bench source, then carried by the stack at 50 nA through wake, discharge into the electrode, release and re-arm; it prints the wake level, release level and cycle count. |
+| `make test` | The Tcl tests of the measurement code, the rule script's tests, the layouts, the project's layout rules on them (section 5.1) and `signoff run` on every configuration in signoff/. |
 
-`make bench-NAME` runs one bench at the typical corner, `make benches` runs every bench, and
-`make records` runs the longer sweeps (kpar, the product ramp at 70 C, the clamp at trim codes 0 and 15,
-the quiescent draw at 70 C) into build/records/. `make en-toggle`, `make mismatch` (100 seeds of the
-ramp at tt) and `make photocurrent` (cold start and cycle at 50, 100, 200 and 500 nA) are recorded runs
-too. `make layout` draws the comparator, driver and switch with Magic into build/layout/, `make rules`
-measures the project's own layout rules on them (section 5), and `make test` runs the Tcl tests, the
-rule script's tests, the layouts, the rules and `signoff run` on every configuration in signoff/.
-CI calls `.ci/run`, which installs what it needs, runs `make test`, and fails unless every
-configuration ends in SIGNOFF PASS or SIGNOFF OPEN.
+`make bench-NAME` runs one bench at the typical corner and `make benches` runs every bench. The
+recorded runs below lie outside CI and write their output to build/records/; `make records` runs
+the first eight.
+
+| Target | What it runs |
+|---|---|
+| `make sweep-kpar` | the photodiode stack over kpar 0 to 0.3 at 27 and 70 C |
+| `make product-ramp-hot` | the product cycle at 70 C, 50 nA |
+| `make clamp-codes` | the clamp at trim codes 0 and 15, tt and ff |
+| `make iq-hot` | the quiescent draw at tt, 70 C |
+| `make product-coldstart` | the 10 uF store from 0 V on the stack alone at 50 nA, tt at 0, 27 and 70 C |
+| `make release-crossings` | the untrimmed ramp at ss, 70 C and ff, 0 C, 30 samples each |
+| `make divider-corners` | the divider's step at tt, ss, ff and the capacitor corners crossed |
+| `make slopes-matrix` | every storage slope of the slopes bench at tt, ss and ff, 0 and 70 C |
+| `make en-toggle` | EN taken low and high again at 0.5, 0.95 and 1.2 V of storage |
+| `make mismatch` | 100 fixed seeds of the untrimmed ramp at tt |
+| `make photocurrent` | the cold start and the cycle at 50, 100, 200 and 500 nA, tt, ss and ff, 0 and 70 C |
+
+`make layout` draws the comparator, driver and switch with Magic into build/layout/ and `make
+rules` measures the project's own layout rules on them. CI calls `.ci/run`, which installs what it
+needs, runs `make test`, prints signoff/pending, and fails unless every configuration ends in
+SIGNOFF PASS or SIGNOFF OPEN.
 
 The project needs `signoff` 1.6 on the PATH, ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout with
 its Python module, tclsh 8.6 with tcltest, Python 3 for the rule script and the two remaining
@@ -58,149 +92,198 @@ everything that failed is on the list in signoff/pending, which CI prints.
 ## 2 Results
 
 The table below holds every locked row of the specification with its limit and its worst figure.
-The figures come from the clean-clone `.ci/run` of commit ca586c9 on 2026-12-24 (empty HOME,
-CI=true; 1962 s of wall time on 8 cores, with other runs sharing the cores for part of it), whose
-`make test` passed 30 of 30 Tcl tests and 36 of 36 tests of the rule script, found no rule
-violation, and ended SIGNOFF OPEN for sourcewake (the start-up fault caught) and comparator, and
-SIGNOFF PASS for driver and switch. This revision changes only the text of the README, the
-datasheet and the design records. The View column says which netlists each row simulated: the
-switch and driver are extracted (capacitance, with the switch's strap resistance in series), the
-other blocks schematic. A row without a pass stands in signoff/pending with its reason.
+The figures come from the clean-clone `.ci/run` of commit bc38510 on 2026-12-25 (empty HOME,
+CI=true, about 29 minutes of wall time on 8 cores, with other work sharing the cores), whose `make
+test` passed 30 of 30 Tcl tests and 36 of 36 tests of the rule script, found no rule violation, and
+ended SIGNOFF OPEN for sourcewake (37 of 39 rows met, both planted circuit faults caught), driver
+and comparator, and SIGNOFF PASS for the switch. The View column says which netlists a row
+simulated. The switch is extracted (capacitance, with its strap resistance in series) and every
+other block is schematic, with estimated wire loads. A row without a pass stands in signoff/pending
+with its reason.
 
 | Row | Limit | Worst figure | Range over the runs | Where the worst is | View |
 |---|---|---|---|---|---|
-| quiescent | at most 20 nA | 7.34 nA | | tt, 27 C | schematic, switch and driver extracted |
-| quiescent_hot (stretch) | at most 60 nA | 57.9 nA | | ff, 70 C | schematic, switch and driver extracted |
-| wake_untrimmed | 0.99 to 1.21 V | 1.074 V | 1.074 to 1.117 V, 36 runs | ff sample 7 | schematic, switch and driver extracted |
-| release_untrimmed | 150 to 250 mV | 181.9 mV | 181.9 to 210.1 mV | ss sample 7 | schematic, switch and driver extracted |
-| wake_trimmed | 1.07 to 1.13 V | 1.113 V | 1.090 to 1.113 V, 48 runs | tt, 70 C, sample 3 | schematic, switch and driver extracted |
-| release_trimmed | 150 to 250 mV | 247.1 mV | 163.3 to 247.1 mV | ss, 70 C, sample 6 | schematic, switch and driver extracted |
-| cold_start_wake | 0.99 to 1.21 V | 1.124 V | 1.095 to 1.124 V | ss, 70 C, 50 nA | schematic, switch and driver extracted |
-| cold_start_off | at least 90% | 98.97% | 98.97 to 99.98% | ss, 0 C, 50 nA | schematic, switch and driver extracted |
-| cold_start_wake_fast | 0.99 to 1.21 V | 1.110 V | 1.096 to 1.110 V | ff, 0 C, 200 nA | schematic, switch and driver extracted |
-| cold_start_off_fast | at least 90% | 99.98% | 99.98 to 99.99% | ff, 0 C, 200 nA | schematic, switch and driver extracted |
-| function_typical | at least 1 cycle | 1 cycle | | tt, 50 nA | schematic, switch and driver extracted |
-| function | at least 1 cycle | 1 cycle | tt, ss, ff | 500 nA | schematic, switch and driver extracted |
-| clamp | at most 1.32 V | 1.256 V | 1.229 to 1.256 V | ff | schematic, switch and driver extracted |
-| clamp_stability | at least 45 deg | 59.0 deg | 59.0 to 90.7 deg, 12 runs | tt, 500 pF, 500 nA | schematic, switch and driver extracted |
-| startup | at most 0.74 V | 0.552 V | 0.478 to 0.552 V | ss, 20 V/s | schematic (current reference) |
-| wake_delay | at most 100 us | 96.6 us | 39.1 to 96.6 us | ss | driver and switch extracted, comparator schematic (extracted row) |
+| quiescent | at most 20 nA | 8.39 nA | | tt, 27 C | schematic, switch extracted |
+| quiescent_hot (stretch) | at most 60 nA | 67.8 nA (missed) | | ff, 70 C | schematic, switch extracted |
+| wake_untrimmed | 0.99 to 1.21 V | 1.131 V | 1.094 to 1.131 V, 36 runs | ss sample 11 | schematic, switch extracted |
+| release_untrimmed | 150 to 250 mV | 229.6 mV | 193.0 to 229.6 mV | ss sample 11 | schematic, switch extracted |
+| wake_trimmed | 1.07 to 1.13 V | 1.118 V | 1.088 to 1.118 V, 48 runs | ff, 70 C, sample 1 | schematic, switch extracted |
+| release_trimmed | 150 to 250 mV | 220.5 mV | 190.7 to 220.5 mV | ss, 70 C, sample 2 | schematic, switch extracted |
+| cold_start_wake | 0.99 to 1.21 V | 1.127 V | 1.110 to 1.127 V | ss, 70 C, 50 nA | schematic, switch extracted |
+| cold_start_off | at least 90% | 99.30% | 99.30 to 99.98% | ss, 0 C, 50 nA | schematic, switch extracted |
+| cold_start_wake_fast | 0.99 to 1.21 V | 1.106 V | 1.100 to 1.106 V | ff, 70 C, 200 nA | schematic, switch extracted |
+| cold_start_off_fast | at least 90% | 99.98% | 99.98 to 99.99% | ff, 0 C, 200 nA | schematic, switch extracted |
+| function_typical | at least 1 cycle | 1 cycle | | tt, 50 nA | schematic, switch extracted |
+| function | at least 1 cycle | 1 cycle | tt, ss, ff | 500 nA | schematic, switch extracted |
+| clamp | at most 1.32 V | 1.261 V | 1.229 to 1.261 V | ff | schematic, switch extracted |
+| clamp_stability | at least 45 deg | 58.0 deg | 58.0 to 90.7 deg, 12 runs | tt, 500 pF, 500 nA | schematic, switch extracted |
+| startup | at most 0.74 V | 0.681 V | 0.479 to 0.681 V | ff, 0.2 V/s | schematic (current reference) |
+| wake_delay | at most 100 us | 39.2 us | 18.6 to 39.2 us | ss | switch extracted, comparator and driver schematic (an extracted row) |
 | switch_ron | at most 50 Ohm | 41.6 Ohm | | ss, 0 C | extracted |
 | model_agreement | at most 10 mV | not built | | tt, ss | model |
 
-In the 50 nA product cycle at tt (`signoff sim signoff/sourcewake.toml cycle --corner tt`,
-2026-12-24) the store woke at 1.1045 V after 40.5 s of stack charging from 1.0 V, released at
-0.8969 V and re-armed with the switch gate held at storage.
+The macro's configuration also holds rows of the project, which judge the fast rises, the restart
+after a collapse and slow EN edges against the specification's own bands. Their figures come from
+the same run.
 
-The comparator regenerates within about 2 mV of the crossing at the product's slope. The
+| Rows | Limit | Worst figure | Range | Where the worst is |
+|---|---|---|---|---|
+| slopes_off_fast, slopes_wake_fast (1000 and 10000 V/s to 0.95 V, hold, then 20 V/s) | gate at least 90%, wake 0.99 to 1.21 V | 93.9%, 1.127 V | 93.9 to 99.97%, 1.108 to 1.127 V | ss, 10000 V/s, 0 C and 70 C |
+| slopes_off_slow, slopes_wake_slow (0.1 V/s) | as above | 99.93%, 1.115 V | 1.102 to 1.115 V | ss |
+| slopes_off_typical, slopes_wake_typical (20 V/s) | as above | 99.98%, 1.111 V | | tt |
+| slopes_step_wake (a step to 1.26 V) | at most 20 ms | 0.225 ms | 0.165 to 0.225 ms | ss |
+| slopes_step_on | gate at most 10% after the wake | 0.002% | | ff |
+| coldstart_restart_off, coldstart_restart_wake (50 nA) | gate at least 90%, wake 0.99 to 1.21 V | 99.999%, 1.127 V | 1.110 to 1.127 V | ss, 70 C |
+| coldstart_restart_off_fast, coldstart_restart_wake_fast (200 nA) | as above | 99.999%, 1.106 V | 1.099 to 1.106 V | ff, 70 C |
+| coldstart_first_off_500n, coldstart_first_wake_500n | as above | 94.6%, 1.167 V | 94.6 to 99.97%, 1.148 to 1.167 V | ss, 0 C |
+| coldstart_first_off_500n_hot, coldstart_first_wake_500n_hot | as above | 99.98%, 1.122 V | | ff, 70 C |
+| coldstart_restart_off_500n, coldstart_restart_wake_500n | as above | 99.999%, 1.187 V | 1.156 to 1.187 V | ss, 0 C |
+| coldstart_restart_off_500n_hot, coldstart_restart_wake_500n_hot | as above | 99.999%, 1.124 V | | ff, 70 C |
+| en_slow_through | at most 5 nA | 30.4 nA (missed) | 3.2 to 30.4 nA | ff |
+| en_slow_dwell | at most 1 us | 0.05 us | 0.01 to 0.05 us | ss |
+
+In the 50 nA product cycle at tt of that run (cycle bench) the store woke at 1.1077 V, 42.1 s after
+the stack took over from the bench source at 1.0 V, released at 0.8895 V and re-armed with the
+switch gate held at storage. The clamp loop's phase margin was 58.0 to 62.9 degrees at tt, 60.5 to
+61.6 at ss and 72.0 to 79.3 at ff with 500 pF on storage, and 90 degrees with 10 uF, where the
+store's pole dominates. The clamp loop is judged on the whole macro (clampstab bench): the macro is
+settled in a transient, the last point becomes nodesets, the operating point is solved from them
+with the stack on storage and a bench current beside it, set from the draw of a copy of the macro
+held at 1.2 V so that the shunt sinks exactly {iph}, and the loop is broken at the storage pin.
+
+### 2.1 Recorded runs
+
+The runs below lie outside CI. They were made on 2026-12-25 on this revision's cells, with the
+make target named, and their output is in build/records/.
+
+The untrimmed ramp at the crossings of corner and temperature that the ranges allow (`make
+release-crossings`, 30 samples each, before the ramp bench gained its arming guard) woke at 1.113
+to 1.148 V with 200.2 to 229.8 mV of hysteresis at ss, 70 C, and at 1.067 to 1.104 V with 181.9 to
+211.6 mV at ff, 0 C, all within the untrimmed bands. The divider (`make divider-corners`) steps HALF
+by 19.67 to 20.43 mV for 40 mV of storage at tt, ss, ff and with the capacitor corner crossed
+(ss_capbcs, ff_capwcs). At 0.5 V of storage HALF sits 1.9 mV low at ss, 4.6 mV at ss_capbcs and 1.5
+mV at ff, against the 1 mV of the plan (signoff/pending), and from 1.0 V up within 0.15 mV.
+
+EN was taken low and high again at 0.5, 0.95 and 1.2 V of storage (`make en-toggle`, tt). While EN
+was low the switch gate stayed at 100% of storage at every level, including 1.2 V, where the macro
+had been awake. After EN rose the macro woke at 1.1107 V on the ramp from 0.5 and 0.95 V, and at 1.2
+V it woke 3.7 us after EN. The draw at tt, 70 C (`make iq-hot`) is 21.3 nA, under the 25 nA of the
+plan. The clamp at trim codes 0 and 15 (`make clamp-codes`) held storage at 1.2396 V at tt and
+1.2606 to 1.2608 V at ff, so the trim code does not move the clamp, which is keyed to the untrimmed
+reference core. The product cycle at 70 C and 50 nA (`make product-ramp-hot`) woke at 1.1173 V
+after 110.9 s, released at 0.8951 V and re-armed with the switch gate at storage.
+
+The release chatter that the design review of the first cut saw at ss, 0 C was looked for again on
+this cut. Copies of the ramp decks of the CI run above (ss, 0 C, samples 1 to 12) were run with the
+switch gate measured from 20 us after the wake until 10 us before the release. Storage dipped 48.9 to
+52.2 mV through the 5 Ohm source as the electrode connected, and the gate stayed at or below 6.7 uV
+throughout, so no chatter remains.
+
+The arming time was measured in copies of the slopes decks of the same CI run with ARM and BIAS_OK
+saved, from BIAS_OK rising through half of storage to ARM doing the same (ngspice runs of
+2026-12-25). At a fixed storage level it is at most 219 us, 1/90 of the slopes bench's 20 ms hold.
+On slow rises the latch arms at a storage level rather than after a time, at 0.58 V (tt, 20 V/s)
+to 0.655 V (ss, 0 C, 0.1 V/s), which lies below the 0.9 V plateau of the ramp and trim benches'
+pre-charge and 0.33 V below the lowest edge of the wake bands. The figures are in the table below.
+
+| Case | Corner | Arming time | Storage at ARM |
+|---|---|---|---|
+| step to 1.26 V | ss, 0 C | 74 us | 1.26 V |
+| 10000 V/s to 0.95 V, held | ss, 0 C | 169 us | 0.95 V |
+| 10000 V/s to 0.95 V, held | ss, 70 C | 102 us | 0.95 V |
+| 1000 V/s to 0.95 V, held | ss, 0 C | 219 us | 0.95 V |
+| 20 V/s | tt, 27 C | 0.98 ms | 0.581 V |
+| 0.1 V/s | ss, 0 C | 1.50 s | 0.655 V |
+
+The comparator regenerates within about 4 mV of the crossing at the product's slope. The
 comparator_slow bench drives it with the driver, switch and electrode as its load, HALF (from the
 divider) rising through VREF at 1.4 mV/s with storage at 2.8 mV/s, and prints the following
-(`signoff sim signoff/sourcewake.toml comparator_slow --corner C`, 2026-12-24, schematic). The
-dwell is the time TRIP spends between 10% and 90% of storage; the edge falls within one or two
-time steps of the step guard, so it reads 10 us or less. The driver draws no through-current while
-TRIP creeps below 10%; over the edge itself it draws a peak of microamps for nanoseconds as it snaps
-and pulls the switch gate down, about 1 pC in all, which is 0.1 uV on the 10 uF store.
+(`signoff sim signoff/sourcewake.toml comparator_slow --corner C`, schematic). TRIP crosses from
+10% to 90% of storage within one time step of the step guard, 10 us or less. The driver draws no
+through-current while TRIP creeps below 10%, and over the edge it draws a peak of about 0.1 mA for
+nanoseconds as it snaps and pulls the switch gate down, 2 to 4 pC in all, which is 0.4 uV on the
+10 uF store.
 
-| Corner | Overdrive where TRIP starts its edge | Overdrive where TRIP completes it | TRIP between 10% and 90% | Driver creep below 10% | Driver peak and charge over the edge |
+| Corner | Overdrive where TRIP starts its edge | Overdrive where TRIP completes it | TRIP between 10% and 90% | Driver draw below 10% (steady, creep) | Driver peak and charge over the edge |
 |---|---|---|---|---|---|
-| tt, 27 C | +1.76 mV | +1.75 mV | 10 us or less | 0.001 nA | 22.6 uA, 0.98 pC |
-| ss, 0 C | +2.22 mV | +2.22 mV | 10 us or less | 0.0004 nA | 7.4 uA, 0.50 pC |
-| ff, 70 C | -0.77 mV | -0.77 mV | under one time step | 0.007 nA | 51.2 uA, 2.96 pC |
+| tt, 27 C | +3.81 mV | +3.75 mV | 10 us or less | 0.76 nA, 0.002 nA | 129 uA, 1.9 pC |
+| ss, 0 C | +3.40 mV | +3.40 mV | under one time step | 0.36 nA, 0.001 nA | 117 uA, 1.7 pC |
+| ff, 70 C | +2.91 mV | +2.91 mV | under one time step | 8.36 nA, 0.012 nA | 135 uA, 3.5 pC |
 
-The clamp loop is judged on the whole macro (clampstab bench, a Tcl command bench). The macro is
-settled in a transient, the last point is written as nodesets, the operating point is solved from
-them with the stack on storage and a bench current beside it set from the draw of a copy of the
-macro held at 1.2 V, so that the shunt sinks exactly {iph}, and the loop is broken at the storage
-pin. The macro's operating point had not converged before because the driver's NAND stack nodes,
-which float in DC, carried MIM capacitors whose series resistor leaves that node pair singular to
-the solver; they are now thick-oxide gate capacitors (design failure record, section 5). The
-working-tree runs of 2026-12-24 (`signoff sim ... clampstab --corner C`) gave a phase margin of 59.0
-to 90 degrees at tt, 60.7 to 90.1 at ss and 73.0 to 90.1 at ff, the least with 500 pF at 500 nA
-(tt) and the most with 10 uF, where the store's pole dominates.
-
-EN was taken low and high again at 0.5, 0.95 and 1.2 V of storage (en_toggle bench, `make
-en-toggle`, tt, 2026-12-24, before the driver's stack capacitors changed). While EN was low the switch gate stayed at 100% of storage at every
-level, including 1.2 V, where the macro had been awake; after EN rose the macro woke at 1.1098 V
-on the ramp from 0.5 and 0.95 V, and at 1.2 V it woke 3.9 us after EN.
-
-The release chatter that the design review saw at ss, 0 C on the ramp bench is gone: with GATE,
-TRIP, HALF and VREF saved on all 12 samples (ramp deck at ss, 0 C, 2026-12-24, before the driver's
-stack capacitors changed), storage dips 48 to 62 mV through the 5 Ohm source as the electrode
-connects, and GATE stays below 6 uV from 20 us after the wake until the release.
-
-The whole-circuit transients no longer stop. The causes and the repairs are in the design failure
-record (doc/failures.md, section 5). ngspice restarts a failed Newton solve of the kit's MOS models
-from the failed iterate, so no step may reach across a regenerative edge: the loops that regenerated
-on femtofarads were removed or rebuilt, every switching node carries a MIM capacitor, and a step
-guard in the bench fixtures (an XSPICE source that only sets breakpoints) holds each step to 0.5 mV
-of storage and to 20 uV on the comparator's pair at their present slopes. The slow phases of the
-product cycle therefore run at up to 50 ms a step and the 40 s charge at 50 nA costs about three
-minutes. The cold start crawled because this ngspice puts a step in the charge of the kit's well
-sidewall capacitors at fcs x php in forward bias (well_junction bench); the stack benches move that
-point out of the range they reach. A cold start at 0 C also showed a real fault: the switch gate
-fell to 55% of storage near 0.2 V because the driver's hold and gate pull-ups were too weak in
-subthreshold; they were widened.
-
-The recorded runs of the design review (`make records`, 2026-12-24, into build/records/) gave the
-following. The product cycle at 70 C and 50 nA (DR2, `make product-ramp-hot`) woke at 1.1098 V
-after 89.5 s, released at 0.8799 V and re-armed. The clamp at trim codes 0 and 15 (DR3,
-`make clamp-codes`) held 1.2400 V at tt and 1.2559 V at ff for both codes. The draw at tt, 70 C
-(DR8, `make iq-hot`) is 19.2 nA, under the 25 nA of the plan. The kpar sweep (`make sweep-kpar`)
-gives the stack's current at 1.10 V and 50 nA as 49.9, 35.0, 20.1 and 5.1 nA at 27 C for kpar 0,
-0.1, 0.2 and 0.3, and 41.0, 31.7, 19.0 and 4.5 nA at 70 C.
-
-The block benches, which set no row, give the following figures at the typical corner and 27 C. They come
-from `signoff sim` runs of these benches (`--corner tt`) made while each cell was designed; the
-comparator's and the driver's were run on 2026-12-24 on this revision's cells (driver_edge at ss, as
-the plan names it).
+The block benches, which set no row, give the following figures at the typical corner and 27 C,
+from `signoff sim` runs (`--corner tt`) on this revision's netlists on 2026-12-25. The pvcell and
+well_junction benches hold no cell of the macro, and their figures are from runs of 2026-12-24. The
+driver's fall is at ss, 0 C, 1.0 V, as the plan names it.
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
 | pvcell | open-circuit voltage at 500 nA | 0.500 V | pvcell |
-| pvcell | stack current at 1.10 V and 1.21 V, 50 nA, 70 C | 31.7 nA and 19.3 nA | pvcell |
-| ibias | unit current, draw | 1.05 nA, 1.19 nA | ibias_current |
-| vref | VREF0, VREF at code 8, mean trim step | 552.5 mV, 550.3 mV, 7.40 mV | vref_code |
-| divider | HALF error at 1.1 V, draw, 40 mV step on HALF | -0.001 mV, 0.25 nA, 20.00 mV | divider_step |
-| clamp | onset, level at 500 nA, draw | 1.2215 V, 1.2339 V, 1.29 nA | clamp_dc |
-| clamp | phase margin, 500 pF at 500 nA | 62.6 deg | clamp_loop |
-| comparator | trip at HALF rising, falling asleep, falling awake (from VREF) | +5.7 mV, -5.5 mV, -99.1 mV | comparator_trip |
-| comparator | draw, through-current at its edge, delay for 10 mV at HALF | 4.52 nA, 5.15 nA, 71.6 us | comparator_trip |
-| driver | GATE fall 90% to 10%, ss, 0 C, 1.0 V | 7 ns | driver_edge |
+| ibias | draw | 1.27 nA | ibias_current |
+| vref | draw with all five trim copies, armed | 0.92 nA | vref_code |
+| divider | draw, HALF's step for 40 mV of storage | 0.98 nA, 20.01 mV | divider_step |
+| clamp | draw at 1.2 V | 1.29 nA | clamp_dc |
+| comparator | trip above VREF at HALF rising, below VREF falling awake | +5.8 mV, -96.0 mV | comparator_trip |
+| comparator | draw, delay for a 10 mV step at HALF | 3.94 nA, 27.2 us | comparator_trip |
+| driver | GATE fall 90% to 10% into 1.1 pF plus its 1 pF, ss, 0 C, 1.0 V | 8 ns | driver_edge |
+| switch | leakage, open, with storage across it | 1.19 nA | switch_leak |
 | well junction | charge step of the kit's well diode across 0.15 to 0.40 V forward | -39.9 fC | well_junction |
 
-## 3 Bench times
+## 3 Simulating the transistor macro
 
-Wall times of `signoff sim signoff/sourcewake.toml BENCH --corner C` on 2026-12-24, on this
-machine's 8 cores with other runs sharing them; each corner's runs go in parallel, so a time covers
-all of a corner's runs.
+A chip team that simulates the macro on transistors in its own decks must control the time step,
+because ngspice restarts a failed Newton solve of the kit's MOS models from the failed iterate, and
+a step that reaches across one of the macro's regenerative edges on femtofarads then ends the run
+with 'Timestep too small' (design failure record, section 5). A deck without the measures below
+stops at the start-up or at the wake.
 
-| Bench | Corner | Runs | Wall time (s) | Budget of the plan (CPU s a run) |
-|---|---|---|---|---|
-| ramp | tt, ss | 12 each | 214, 185 | 30 |
-| trim | ff (0 and 70 C) | 16 | 347 | 90 |
-| coldstart | tt, ss, ff | 6 each | 96, 84, 102 | 30 |
-| cycle | tt (50 and 500 nA) | 2 | 218 | 300 |
-| cycle | ss, ff (50 and 500 nA) | 2 each | 252, 63 (at ff the 50 nA run does not wake within its 48 s; no row asks it) | 300 |
-| clamp | ss, ff | 1 each | 151, 125 | 30 |
-| delay | tt, ss, ff | 1 each | 115, 93 (alone), 92 | 30 |
-| cycle_hot (record) | tt, 70 C, 50 nA | 1 | not timed (bound 30 minutes) | not budgeted |
+| Measure | Where it matters | Setting in the benches |
+|---|---|---|
+| Maximum step tied to the storage slope | every transient | a few millivolts of storage a step, 5 us or less where a run crosses the wake or the release |
+| Step guard on storage and on the comparator's pair | every whole-macro transient | `stepguard` in benches/fixtures.spice on VSTORE and on xcomp.left less xcomp.right, 0.5 mV and 20 uV a step |
+| Arming guard | rises through the arming, about 0.5 to 0.7 V of storage | a second `stepguard` on xdriver.timer less xdriver.det at 1 mV a step |
+| Current reference start-up | start-up ramps | at most min(2 mV of storage, 0.1 ms) a step (startup bench) |
+| Well diode sidewall charge | decks with the photodiode stack | the stack's two well capacitor models take fcs = 0.95 by altermod (well_junction bench) |
+| gmin | every deck | 2e-14 S, since the default 1e-12 S across each well junction moves the comparator's release tap |
 
-A working-tree `signoff run` before the last guard change took 1839 s of wall time, with records
-and other runs sharing the cores; its clampstab runs each ran to their bound of 3 minutes (now 1
-minute), and the delay bench's bound is now 6 minutes, since its ss run took over 3 minutes while 28
-other runs shared the cores. The clamp, delay, ramp and trim benches are over their budgets: their
-runs resolve the wake and the release at steps of microseconds, the price of the restart behaviour in
-section 2. The clean-clone `.ci/run` of commit 5cadd64 took 1390 s of wall time. That of commit ca586c9, which
-adds the three analog configurations, the layouts, the rule script and twelve whole-macro clampstab
-runs, took 1962 s, two minutes over the 30 minutes that CI aims at, while other runs shared the
-cores for its first minutes; the analog configurations take under a minute each.
+The guards connect to nothing. Each is an XSPICE triangle source whose breakpoints hold the step to
+the given change of the nodes it reads at their present slopes, so slow phases still run at up to
+50 ms a step. benches/product_coldstart.sp is an example of a whole-macro deck with both guards and
+the stack's change: the 10 uF store charged from 0 V by the stack at 50 nA through the arming and
+the wake.
 
-## 4 Notes
+## 4 Bench times
 
-sourcewake has no synthesised logic. The enable gate, the bias interlock and the trim switches are
-transistor parts of the driver and the reference, so the specification's logic items (a self-checking
-bench around the model, a reset test in Icarus, the OpenROAD flow and its slack, and a planted logic
-fault) have nothing to judge.
+The wall time of each bench in the clean-clone `.ci/run` of commit bc38510 (2026-12-25) is given
+below, from the first file of its first run to the last file of its last. The runs of a bench go in
+parallel on the 8 cores, and the benches overlap, so the spans add up to more than the whole run.
+The sourcewake spec check took 1659 s and the whole CI run about 29 minutes.
+
+| Bench | Runs | Span (s) | Longest run (s) |
+|---|---|---|---|
+| iq | 2 | 40 | 40 |
+| ramp | 36 | 328 | 82 |
+| trim | 48 | 1022 | 244 |
+| coldstart | 14 | 485 | 175 |
+| cycle | 4 | 232 | 232 |
+| slopes | 13 | 142 | 94 |
+| en_slow | 3 | 83 | 63 |
+| clamp | 3 | 76 | 76 |
+| clampstab | 12 | 162 | 56 |
+| startup | 6 | 35 | 25 |
+| delay | 3 | 76 | 68 |
+| ron | 1 | 1 | 1 |
+
+The trim search is the longest part. Each of its runs ramps the macro at 27 C once for each code it
+tries and then once more with the chosen code at the row's temperature, at steps of 5 us or less,
+and since this revision each ramp's pre-charge crosses the arming snap at 1 mV a step of TIMER less
+DET (section 3).
+
+## 5 Notes
+
+sourcewake has no synthesised logic. The enable gate, the bias interlock, the arming latch and the
+trim switches are transistor parts of the driver and the reference, so the specification's logic
+items (a self-checking bench around the model, a reset test in Icarus, the OpenROAD flow and its
+slack, and a planted logic fault) have nothing to judge.
 
 The kit's MOS wrappers compute junction areas and perimeters from w, l and ng when none are given, so
 the schematics leave them to the kit. The switch, divider, clamp, comparator and driver are drawn by
@@ -212,36 +295,47 @@ pictures in doc/layout/ by layout/pictures.py (`make layout-png`).
 
 The drawn cells are matched against their netlists without the estimated wire loads (cparasitic),
 which the extraction replaces with the drawn wiring; `make netlist` writes those netlists as
-build/xschem/CELL.lvs.spice.
+build/xschem/CELL.lvs.spice. The lower well junction of the divider (the kit's ddnwpsub) is placed in
+the top level, cells/sourcewake.spice, because the sign-off tool does not take ddnwpsub inside a
+cell's netlist.
 
-## 5 Layout
+Three planted faults are patches in tests/faults/, each listed as a [[fault]] in its configuration,
+as the following table shows.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_open | the current reference's start-up path left open | the startup row (1.2 V at ss, 20 V/s) |
+| arming_thin_oxide | the arming latch's hold and ARM pull-up drawn thin-oxide, so the latch stays armed through a collapse | coldstart_restart_off_500n, which finds no second start at tt and ss, 0 and 70 C |
+| quad_gate_swap | one HALF device of the comparator's quad with its gate on VREF | the comparator's LVS, once the comparator is drawn again |
+
+## 6 Layout
 
 The comparator, driver and switch are drawn by one Magic Tcl script each in layout/, which paints the
-devices, contacts and wiring directly and prints Magic's own DRC count (0 for all three). The switch
-is 40 fingers of 4.75 um in a ring of well and substrate ties, and its script writes the resistance
-of its Metal2 straps (source 10.61 squares, 1.093 Ohm; drain 6.13 squares, 0.631 Ohm, at the 103 mOhm
-per square of the kit's Magic technology) to build/layout/switch_straps.spice, which the ron benches
-put in series, because the extraction holds capacitance only. The driver is drawn in two rows with
-a wiring channel between them and its MIM capacitors below. The comparator's input pair is placed
-A B B A with dummies tied to VSS.
+devices, contacts and wiring directly and prints Magic's own DRC count. The switch is 40 fingers of
+4.75 um in a ring of well and substrate ties, and its script writes the resistance of its Metal2
+straps (source 10.61 squares, 1.093 Ohm; drain 6.13 squares, 0.631 Ohm, at the 103 mOhm per square
+of the kit's Magic technology) to build/layout/switch_straps.spice, which the ron benches put in
+series, because the extraction holds capacitance only.
 
 Each drawn cell has a configuration of kind analog in signoff/, with DRC in the kit's KLayout deck,
 LVS by Magic and Netgen, and one row on that cell alone, simulated on its extracted netlist. The
-figures below are from the clean-clone `.ci/run` of commit ca586c9 (2026-12-24).
+figures below are from the clean-clone `.ci/run` of commit bc38510 (2026-12-25).
 
 | Cell | Area (um2) | Row | Limit | Figure (extracted) |
 |---|---|---|---|---|
 | switch | 349.6 | switch_ron_block, ss, 0 C, 0.9 V | at most 50 Ohm | 41.6 Ohm |
-| driver | 4079.4 | driver_fall_block, GATE 90% to 10%, ss, 0 C, 1.0 V | at most 50 ns | 20 ns |
-| comparator | 1513.8 | comparator_delay_block, 10 mV overdrive | at most 50 us (wake delay share) | 39.4 to 107.0 us, 107.0 us at ss (open) |
+| driver | third-cut layout | driver_fall_block, GATE 90% to 10%, ss, 0 C, 1.0 V | at most 50 ns | no extraction (open); 8 ns on the schematic |
+| comparator | third-cut layout | comparator_delay_block, 10 mV overdrive | at most 50 us (wake delay share) | no extraction (open); 22.0, 23.6 and 11.9 us on the schematic at tt, ss and ff |
 
-The comparator misses its share of the wake delay on its schematic too (71.9, 86.1 and 31.4 us), so
-it stays a schematic block in the models configuration, where wake_delay with the extracted
-comparator read 115.5 us at ss (a run of a copy of the configuration, 2026-12-24). The planted
-layout fault (tests/faults/quad_gate_swap.patch, one HALF device of the quad with its gate on VREF)
-is caught by the comparator's LVS. The pictures are doc/layout/CELL.png.
+The driver and comparator layouts in layout/ were drawn for the third cut. They pass the kit's DRC,
+but they predate the arming timer and latch, the unarmed holds and the GATE capacitor of the driver
+and the buffered release tap of the comparator, so their LVS and extraction fail and both blocks
+run on their schematics in the macro's configuration. The planted layout fault
+(tests/faults/quad_gate_swap.patch, one HALF device of the quad with its gate on VREF) can only be
+caught once the comparator passes LVS again. The layout pictures are doc/layout/CELL.png, and those
+of the driver and the comparator show the third cut.
 
-### 5.1 Layout rules
+### 6.1 Layout rules
 
 Two rules of the kit that the design needs are measured on each drawn block by layout/rules.py, which is run by `make rules` on build/layout/comparator.gds, driver.gds and switch.gds. The script reads the block's top cell, which must carry the name of the file, flattens it and judges the rules below. It takes the GDS layer numbers from the layer properties of the kit's KLayout technology at run time.
 
@@ -270,9 +364,9 @@ The tests in tests/rules_test.py are run by `make ruletest`. They draw small lay
 | Spacing | violations of 0.20 um and 0.15 um in both drawing orders, a run that counts only the wide part of a side, a notch, two wide lines counted once, no wide line |
 | Input | a missing, garbled, truncated and empty GDS, a missing top cell, a cell of that name that is not the top cell, one missing file among several, a layer map that is read, lacks pSD.drawing, is garbled or is missing, PDK_ROOT unset, and the exit status of the script |
 
-On 2026-12-24 `make ruletest` reported 36 passed, 0 failed, in about 6 s. Each of 23 changes planted in a scratch copy of the script (the 20 um limit halved and doubled, a square instead of a round reach, each LU.b layer dropped or swapped, a wrong space, run or layer for one rule, a run or width compared with "at least", the worst taken as the largest space, the run judged on the whole side, a space equal to the minimum counted, a cell accepted that is not the top cell, a wrong exit status) made at least one test fail. `make rules` on the layouts of this revision (2026-12-24) found no violation: the worst LU.b distance is 11.82 um in the comparator and 4.16 um in the driver, the switch has no N+ outside its well, and the closest qualifying Metal1 spaces are 0.220 um (comparator, exactly the rule), 0.250 um (driver) and 0.300 um (switch).
+On 2026-12-24 `make ruletest` reported 36 passed, 0 failed, in about 6 s. Each of 23 changes planted in a scratch copy of the script (the 20 um limit halved and doubled, a square instead of a round reach, each LU.b layer dropped or swapped, a wrong space, run or layer for one rule, a run or width compared with "at least", the worst taken as the largest space, the run judged on the whole side, a space equal to the minimum counted, a cell accepted that is not the top cell, a wrong exit status) made at least one test fail. In the clean-clone `.ci/run` of commit bc38510 (2026-12-25) `make ruletest` again passed 36 of 36, and `make rules` on the layouts found no violation: the worst LU.b distance is 11.82 um in the comparator and 4.16 um in the driver, the switch has no N+ outside its well, and the closest qualifying Metal1 spaces are 0.220 um (comparator, exactly the rule), 0.250 um (driver) and 0.300 um (switch).
 
-## 6 Project layout
+## 7 Project layout
 
 | Folder | Contents |
 |---|---|

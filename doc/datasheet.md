@@ -37,7 +37,7 @@ Figures are given at the conditions below unless a table says otherwise.
 | Storage | 1.2 V for static figures |
 | Photocurrent | 50 nA per cell, kpar = 0.1 (clamp: 500 nA, kpar = 0) |
 | Trim code | 8 |
-| View | schematic with estimated wire loads; switch and driver extracted (capacitance, with the switch's strap resistance in series) where a row says so |
+| View | schematic with estimated wire loads; the switch extracted (capacitance, with its strap resistance in series) |
 
 ## 4 Blocks
 
