@@ -19,7 +19,7 @@ BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
 .PHONY: all netlist test tcltest signoff run benches records \
         sweep-kpar product-ramp-hot clamp-codes iq-hot en-toggle \
         mismatch photocurrent product-coldstart release-crossings \
-        divider-corners slopes-matrix clean
+        divider-corners slopes-matrix crossings clean
 all: netlist
 
 # ---------------------------------------------------------------- netlists
@@ -107,6 +107,23 @@ divider-corners: netlist layout
 	@mkdir -p $(RECORD)
 	signoff sim signoff/records/crossings.toml divider_step \
 	  --corner tt,ss,ff,ss_capbcs,ff_capwcs | tee $(RECORD)/divider-corners.txt
+
+# Each block's shortest bench at the crossed corners. The divider's bench
+# sweeps storage itself, down to 0.5 V, so it takes no low-storage corner.
+CROSSING_BENCHES := ibias_current vref_code comparator_trip clamp_dc driver_edge \
+                    switch_leak
+crossings: netlist layout
+	@mkdir -p $(RECORD)
+	@rm -f $(RECORD)/crossings.txt
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/records/crossings.toml $$bench \
+	    --corner ss_hot,ff_cold,ff_hot_low,ss_capbcs,ff_capwcs \
+	    >> $(RECORD)/crossings.txt 2>&1 || status=1; \
+	done; \
+	signoff sim signoff/records/crossings.toml divider_step \
+	  --corner ss_hot,ff_cold,ss_capbcs,ff_capwcs \
+	  >> $(RECORD)/crossings.txt 2>&1 || status=1; \
+	cat $(RECORD)/crossings.txt; exit $${status:-0}
 
 # Every slope of the slopes bench at every corner, both ends of temperature
 slopes-matrix: netlist layout
