@@ -48,9 +48,21 @@ proc lrect {layer x1 ly1 x2 ly2} {
     rect $layer $x1 [local $ly1] $x2 [local $ly2]
 }
 
-proc lane {net x ly} {
+# A vertical line from a device or a capacitor to the net's channel track,
+# in Metal1 from devices and in Metal3 from capacitors.
+proc lane {net x ly {layer m1}} {
     global lanes
-    lappend lanes [list $net $x [local $ly]]
+    lappend lanes [list $net $x [local $ly] $layer]
+}
+
+# Diffusion under 0.3 um cannot hold a contact, so it widens to 0.3 um at
+# both contacts and the gate moves 20 nm further off to keep its space.
+proc edge {w} {
+    expr {$w < 0.3 ? 0.38 : 0.36}
+}
+
+proc height {w l} {
+    expr {$l + 2 * [edge $w]}
 }
 
 proc device {type w l near gate far} {
@@ -63,15 +75,19 @@ proc device {type w l near gate far} {
         nfet   {set diff ndiff;   set cont ndc}
         hvnfet {set diff hvndiff; set cont hvndc}
     }
+    set edge [edge $w]
+    set pad [expr {max($w, 0.3)}]
     set x0 [expr {$cursor + 0.48}]
-    set x1 [expr {$x0 + $w}]
-    set top [expr {$l + 0.72}]
-    set gc [expr {0.36 + $l / 2.0}]
+    set x1 [expr {$x0 + $pad}]
+    set top [height $w $l]
+    set gc [expr {$edge + $l / 2.0}]
     set xg [expr {$x0 - 0.35}]
     set xr [expr {$x1 + 0.38}]
 
-    lrect $diff $x0 0 $x1 $top
-    lrect poly [expr {$x0 - 0.50}] 0.36 [expr {$x1 + 0.18}] [expr {0.36 + $l}]
+    lrect $diff $x0 0 [expr {$x0 + $w}] $top
+    lrect $diff $x0 0 $x1 0.30
+    lrect $diff $x0 [expr {$top - 0.30}] $x1 $top
+    lrect poly [expr {$x0 - 0.50}] $edge [expr {$x0 + $w + 0.18}] [expr {$edge + $l}]
     lrect poly [expr {$x0 - 0.50}] [expr {$gc - 0.15}] [expr {$x0 - 0.20}] [expr {$gc + 0.15}]
     lrect pc [expr {$xg - 0.08}] [expr {$gc - 0.08}] [expr {$xg + 0.08}] [expr {$gc + 0.08}]
     lrect m1 [expr {$xg - 0.13}] [expr {$gc - 0.13}] [expr {$xg + 0.13}] [expr {$gc + 0.13}]
@@ -93,6 +109,8 @@ proc device {type w l near gate far} {
     }
     if {$far eq $rail} {
         lrect m1 $x0 [expr {$top - 0.1}] $x1 [expr {$rail_ly + 0.1}]
+    } elseif {$near eq $rail} {
+        error "a device with its near side on the rail must have its far side there too"
     } else {
         lrect m1 $x1 [expr {$top - 0.28}] [expr {$xr + 0.13}] [expr {$top - 0.02}]
         lane $far $xr [expr {$top - 0.15}]
@@ -112,14 +130,13 @@ proc rail {x1 x2 tap tapc} {
 proc tallest {devices} {
     set most 0
     foreach device $devices {
-        set most [expr {max($most, [lindex $device 2] + 0.72)}]
+        set most [expr {max($most, [height {*}[lrange $device 1 2]])}]
     }
     return $most
 }
 
-# A tie column from the channel edge up to the rail, for wells whose far rail
-# lies more than 20 um from some of their P+ (LU.a). The NMOS row repeats the
-# PMOS row's columns so that the lanes of both rows keep apart.
+# A tie column from the channel edge up to the rail, for P+ in the well and
+# N+ in the substrate that lie more than 20 um from the rail (LU.a, LU.b).
 proc tie {tap tapc} {
     global row cursor
     set ly [expr {[dict get $row rail_ly] + 0.1}]
@@ -145,40 +162,98 @@ proc transistors {devices} {
     lsearch -all -inline -regexp $devices {fet}
 }
 
+# A line of MIM capacitors over the row, bottom plates (Metal5) on the row's
+# rail and tops (TopMetal1) on the driver nodes. Each top comes down at its
+# tab through TopVia1 to Via3 onto a Metal3 lane to the node's track.
+proc capacitors {caps via_ly mx} {
+    global row
+    set near [expr {$via_ly + 1.71}]
+    foreach cap $caps {
+        lassign $cap net size
+        set far [expr {$near + $size}]
+        set right [expr {$mx + $size}]
+        lrect mimcap $mx $near $right $far
+        lrect mimcc [expr {$mx + 0.2}] [expr {$near + 0.2}] [expr {$right - 0.2}] [expr {$far - 0.2}]
+        lrect m6 [expr {$mx + 0.2}] [expr {$near + 0.2}] [expr {$right - 0.2}] [expr {$far - 0.2}]
+        lrect m5 [expr {$mx - 0.6}] [expr {$near - 0.6}] [expr {$right + 0.6}] [expr {$far + 0.6}]
+        set vx [expr {$mx + 1.02}]
+        lrect m6 [expr {$vx - 0.82}] [expr {$near + 0.5}] [expr {$vx + 0.82}] [expr {$via_ly - 0.71}]
+        stack $vx [local $via_ly] 3 6
+        lane $net $vx $via_ly m3
+        set mx [expr {$right + 2.0}]
+    }
+
+    # Plates joined along their near edges, and to the rail at the left end
+    set strap [expr {$near - 0.6}]
+    lrect m5 -1.5 $strap [expr {$mx - 1.4}] [expr {$strap + 1.0}]
+    set stack_ly [expr {$strap + 0.5}]
+    lrect m1 -1.3 [expr {$stack_ly - 0.3}] -0.7 [expr {[dict get $row rail_ly] + 0.7}]
+    stack -1.0 [local $stack_ly] 1 5
+    return $mx
+}
+
 # ---------------------------------------------------------------- devices
 # type w l near gate far, HV group first, then the LV group past a gap that
 # keeps every device wholly inside or outside the thick-oxide marker.
 set pmos {
-    {hvpfet 0.3 40 SLEEP TRIP    VSTORE}
-    {hvpfet 0.3 40 SLEEP EN      VSTORE}
+    {hvpfet 0.3  40   SLEEP  TRIP    VSTORE}
+    {hvpfet 0.3  40   SLEEP  EN      VSTORE}
     {tie hvnsd hvnsc}
-    {hvpfet 0.3 40 SLEEP BIAS_OK VSTORE}
-    {hvpfet 0.3 10 SNAP  SLEEP   VSTORE}
-    {hvpfet 0.3 4  HOLD  SNAP    VSTORE}
-    {hvpfet 2   3  VSTORE STACK1 VSTORE}
-    {hvpfet 2   3  VSTORE STACK2 VSTORE}
+    {hvpfet 0.3  40   SLEEP  ARM     VSTORE}
+    {hvpfet 0.3  10   SNAP   SLEEP   VSTORE}
+    {hvpfet 0.3  4    HOLD   SNAP    VSTORE}
+    {hvpfet 0.3  1    ARM    DET     VSTORE}
+    {hvpfet 2    3    VSTORE STACK1  VSTORE}
+    {hvpfet 2    3    VSTORE STACK2  VSTORE}
     {gap 1.5}
     {tie nsd nsc}
-    {pfet   0.5 0.13 AWAKE HOLD    VSTORE}
-    {pfet   2   0.13 HOLD  BIAS_OK VSTORE}
-    {pfet   8   0.13 GATE  AWAKE   VSTORE}
+    {pfet   0.5  0.13 AWAKE  HOLD    VSTORE}
+    {pfet   2    0.13 HOLD   ARM     VSTORE}
+    {pfet   8    0.13 GATE   AWAKE   VSTORE}
+    {pfet   1    0.5  SLEEP  ARM     VSTORE}
+    {pfet   0.3  0.5  ARMB   ARM     VSTORE}
+    {pfet   0.5  0.5  DET    BIAS_OK VSTORE}
+    {tie nsd nsc}
+    {pfet   1    10   TIMER  PBIAS   VSTORE}
+    {pfet   0.15 10   TIMER  DET     VSTORE}
+    {pfet   1    10   dp1    PBIAS   VSTORE}
+    {pfet   1    10   dp2    PBIAS   dp1}
+    {pfet   1    10   dp3    PBIAS   dp2}
+    {pfet   1    10   DET    PBIAS   dp3}
 }
 set nmos {
-    {hvnfet 0.3 10 SLEEP  TRIP    STACK1}
-    {hvnfet 0.3 10 STACK1 EN      STACK2}
+    {hvnfet 0.3  10   SLEEP  TRIP    STACK1}
+    {hvnfet 0.3  10   STACK1 EN      STACK2}
     {tie hvpsd hvpsc}
-    {hvnfet 0.3 10 STACK2 BIAS_OK VSS}
-    {hvnfet 0.3 10 SNAP   SLEEP   VSS}
-    {hvnfet 0.3 4  HOLD   SNAP    VSS}
-    {gap 6.48}
+    {hvnfet 0.3  10   STACK2 ARM     VSS}
+    {hvnfet 0.3  10   SNAP   SLEEP   VSS}
+    {hvnfet 0.3  4    HOLD   SNAP    VSS}
+    {hvnfet 0.2  40   DET    TIMER   VSS}
+    {hvnfet 0.3  1    DET    ARM     VSS}
     {gap 1.5}
     {tie psd psc}
-    {nfet   0.3 0.3  AWAKE HOLD  VSS}
-    {nfet   1   0.13 GATE  AWAKE VSS}
+    {nfet   0.3  0.3  AWAKE  HOLD    VSS}
+    {nfet   1    0.13 GATE   AWAKE   VSS}
+    {nfet   0.5  0.5  SNAP   ARMB    VSS}
+    {nfet   0.5  0.5  AWAKE  ARMB    VSS}
+    {nfet   0.3  0.5  ARMB   ARM     VSS}
+    {nfet   0.15 1    ARM    DET     VSS}
+    {nfet   1    10   TIMER  RESET   tclr}
+    {nfet   1    10   tclr   RESET   VSS}
 }
 
+# net and side of each MIM capacitor, in lines over the rows
+set pmos_caps {{GATE 26}}
+set nmos_near {{AWAKE 8} {HOLD 4} {DET 4} {ARM 4} {ARMB 4}}
+set nmos_far  {{TIMER 18} {SLEEP 12} {SNAP 12}}
+
 # ---------------------------------------------------------------- channel
-set tracks {SLEEP TRIP EN BIAS_OK SNAP HOLD AWAKE GATE STACK1 STACK2}
+# DET and PBIAS stand still through a wake, so their tracks keep HOLD apart
+# from SNAP and AWAKE, whose coupling to it slowed the GATE fall.
+set tracks {
+    GATE SLEEP TRIP EN STACK1 STACK2 ARM BIAS_OK SNAP DET HOLD PBIAS AWAKE
+    ARMB TIMER dp1 dp2 dp3 RESET tclr
+}
 set pitch  0.60
 set nmos_top 0
 set track_y [dict create]
@@ -195,65 +270,32 @@ set row [dict create base $pmos_base sign 1 rail VSTORE \
 set cursor 0
 draw_row $pmos
 set pmos_right $cursor
-rail -0.5 [expr {$pmos_right + 0.5}] nsd nsc
-rect nwell -1.0 [local -1.0] [expr {$pmos_right + 1.0}] \
+rail -1.5 [expr {$pmos_right + 0.5}] nsd nsc
+rect nwell -2.0 [local -1.0] [expr {$pmos_right + 1.0}] \
     [local [expr {[dict get $row rail_ly] + 1.1}]]
+capacitors $pmos_caps 1.0 2.0
 
 set row [dict create base $nmos_top sign -1 rail VSS \
     rail_ly [expr {[tallest [transistors $nmos]] + 1.0}]]
 set cursor 0
 draw_row $nmos
 set nmos_right $cursor
+# The near line starts 2 um further right, so that the far line's lanes pass
+# between its tabs, and the far line's tabs keep the TopMetal1 space (1.64 um)
+# from the near line's plates.
+capacitors $nmos_near 1.0 4.0
+set caps_right [capacitors $nmos_far 13.0 2.0]
+rail -1.5 [expr {max($nmos_right, $caps_right, $pmos_right) + 0.5}] psd psc
 set vss_rail_bottom [local [expr {[dict get $row rail_ly] + 0.8}]]
-
-# ---------------------------------------------------------------- capacitors
-# The NAND's stack nodes carry thick-oxide gate capacitors in the PMOS row
-# instead, since a MIM there leaves the DC solution singular.
-# MIM tops (TopMetal1) are the driver nodes, bottoms (Metal5) are VSS. Each top
-# comes down at its tab through TopVia1 to Via3 onto a Metal3 line that rises
-# to the node's channel track.
-set caps {
-    {SLEEP 12} {SNAP 12} {HOLD 8} {AWAKE 8}
-}
-set via_y   [expr {$vss_rail_bottom - 1.0}]
-set cap_top [expr {$via_y - 1.71}]
-set mx 2.0
-set risers [dict create]
-foreach cap $caps {
-    lassign $cap net size
-    set my [expr {$cap_top - $size}]
-    rect mimcap $mx $my [expr {$mx + $size}] $cap_top
-    rect mimcc [expr {$mx + 0.2}] [expr {$my + 0.2}] \
-        [expr {$mx + $size - 0.2}] [expr {$cap_top - 0.2}]
-    rect m6 [expr {$mx + 0.2}] [expr {$my + 0.2}] \
-        [expr {$mx + $size - 0.2}] [expr {$cap_top - 0.2}]
-    rect m5 [expr {$mx - 0.6}] [expr {$my - 0.6}] \
-        [expr {$mx + $size + 0.6}] [expr {$cap_top + 0.6}]
-    set vx [expr {$mx + 1.02}]
-    rect m6 [expr {$vx - 0.82}] [expr {$cap_top - 0.5}] [expr {$vx + 0.82}] [expr {$via_y + 0.71}]
-    stack $vx $via_y 3 6
-    dict set risers $net [list $vx $via_y]
-    set mx [expr {$mx + $size + 2.0}]
-}
-set caps_right $mx
-
-# Bottom plates joined along their tops, and to the VSS rail at the left end.
-set strap_top [expr {$cap_top + 0.6}]
-rect m5 -1.5 [expr {$strap_top - 1.0}] [expr {$caps_right - 1.4}] $strap_top
-set stack_y [expr {$strap_top - 0.5}]
-rect m1 -1.3 [expr {$stack_y - 0.3}] -0.7 [expr {$vss_rail_bottom + 0.1}]
-stack -1.0 $stack_y 1 5
-
-rail -1.5 [expr {max($nmos_right, $caps_right) + 0.5}] psd psc
 
 # ---------------------------------------------------------------- wiring
 # Lanes must not meet unless they are one net and overlap, which is checked
 # before drawing.
 foreach first $lanes {
     foreach second $lanes {
-        lassign $first net1 x1 y1
-        lassign $second net2 x2 y2
-        if {abs($x1 - $x2) >= 0.45} continue
+        lassign $first net1 x1 y1 layer1
+        lassign $second net2 x2 y2 layer2
+        if {$layer1 ne $layer2 || abs($x1 - $x2) >= 0.45} continue
         if {$net1 eq $net2 && abs($x1 - $x2) < 0.2} continue
         set t1 [dict get $track_y $net1]
         set t2 [dict get $track_y $net2]
@@ -265,18 +307,17 @@ foreach first $lanes {
 
 set reach [dict create]
 foreach item $lanes {
-    lassign $item net x y
+    lassign $item net x y layer
     set t [dict get $track_y $net]
-    set end [expr {$t + ($y > $t ? -0.15 : 0.15)}]
-    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $end
-    rect via1 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
-    dict lappend reach $net $x
-}
-dict for {net point} $risers {
-    lassign $point x y
-    set t [dict get $track_y $net]
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$t + 0.15}]
-    rect via2 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
+    set toward [expr {$y > $t ? -1 : 1}]
+    if {$layer eq "m1"} {
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$t + $toward * 0.15}]
+        rect via1 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
+    } else {
+        rect m3 [expr {$x - 0.15}] [expr {$y - $toward * 0.25}] [expr {$x + 0.15}] \
+            [expr {$t + $toward * 0.15}]
+        rect via2 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
+    }
     dict lappend reach $net $x
 }
 dict for {net xs} $reach {
@@ -286,7 +327,7 @@ dict for {net xs} $reach {
 }
 
 # ---------------------------------------------------------------- ports
-foreach net {TRIP EN BIAS_OK GATE AWAKE} {
+foreach net {TRIP EN BIAS_OK RESET PBIAS GATE AWAKE ARM} {
     set x [tcl::mathfunc::min {*}[dict get $reach $net]]
     pin $net m2 [expr {$x - 0.05}] [dict get $track_y $net]
 }
