@@ -11,8 +11,8 @@ rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # picture size in pixels, width and height
 declare -A size=(
-    [ibias]="1600 1000"
-    [vref]="1800 1100"
+    [ibias]="2600 800"
+    [vref]="2800 1100"
     [divider]="1000 600"
     [comparator]="2600 1000"
     [clamp]="1500 720"
