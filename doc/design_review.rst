@@ -189,11 +189,10 @@ each with its repair and the run that covers it.
      - major
      - Redrawn by hand in xschem: supply on top, signal flow left to right,
        stacks as columns, mirrors side by side, each size with its reason.
-       Five cells (switch, divider, clamp, comparator, driver) are redrawn;
-       ibias and vref still come from their generators.
+       All seven cells are redrawn and cells/generate/ is removed.
      - netlists compared device by device with those of the generated
-       sheets (identical); comparator_trip, driver_edge and iq benches give
-       the same figures; ibias and vref open in signoff/pending
+       sheets (identical for every cell); comparator_trip, driver_edge, iq,
+       ibias_current and vref_code benches give the same figures
    * - R1.5
      - clamp_stability had no figure because the whole macro's operating
        point did not converge.
