@@ -43,12 +43,11 @@ again as from a cold start. With nothing biased the gate follows storage by leak
 
 ARM runs from the driver back to the reference, where it ends the anchor's boost current.
 
-This is the fourth cut. It is not signed off. The switch is drawn, matched and simulated from its
-extracted netlist. The driver and the comparator were changed in this cut (the arming timer and
-latch, the unarmed holds, the GATE capacitor, the faster comparator with its buffered release tap),
-so their layouts, drawn for the third cut, no longer match them and they run on their schematics
-until they are drawn again. The model is not made yet, and the other open items are listed in
-signoff/pending (section 2).
+This is the fourth cut. It is not signed off. The switch and the driver are drawn, matched and
+simulated from their extracted netlists; the driver was drawn again for this cut's arming timer and
+latch, unarmed holds and GATE capacitor. The comparator, changed in this cut for speed and a
+buffered release tap, runs on its schematic until its layout is drawn again. The model is not made
+yet, and the other open items are listed in signoff/pending (section 2).
 
 ## 1 Commands
 
@@ -171,6 +170,20 @@ plan. The clamp at trim codes 0 and 15 (`make clamp-codes`) held storage at 1.23
 1.2606 to 1.2608 V at ff, so the trim code does not move the clamp, which is keyed to the untrimmed
 reference core. The product cycle at 70 C and 50 nA (`make product-ramp-hot`) woke at 1.1173 V
 after 110.9 s, released at 0.8951 V and re-armed with the switch gate at storage.
+
+The 12 mismatch samples of the ramp at tt in CI are representative of a larger draw. `make mismatch`
+ran 100 fixed seeds of the same ramp: the untrimmed wake was 1.0935 to 1.1321 V, mean 1.1119 V and
+standard deviation 7.7 mV, against 1.101 to 1.128 V, mean 1.1134 V and 8.6 mV for the 12 samples in
+CI, and the hysteresis 189.9 to 223.8 mV, mean 207.3 mV and 6.4 mV, against 198.0 to 220.0 mV, mean
+208.2 mV and 6.4 mV. With the 100 seeds' spread the untrimmed wake lies at least 12.7 standard
+deviations inside its band of plus or minus 110 mV.
+
+Each block's shortest bench was run at the crossings of corner, temperature and storage
+(`make crossings`), and the record 'sourcewake at the crossed corners', section 2, holds the figures.
+Every block kept working and no row was missed. The fast corner at 70 C draws the most, and the
+divider's HALF sits 47.5 mV low at 0.5 V of storage at ss, 70 C, toward asleep. The trim step on
+the threshold is 12.9 to 16.7 mV a code over every corner and temperature, against the 15 mV of the
+specification.
 
 The release chatter that the design review of the first cut saw at ss, 0 C was looked for again on
 this cut. Copies of the ramp decks of the CI run above (ss, 0 C, samples 1 to 12) were run with the
@@ -320,7 +333,7 @@ figures below are from the clean-clone `.ci/run` of commit bc38510 (2026-12-25).
 | Cell | Area (um2) | Row | Limit | Figure (extracted) |
 |---|---|---|---|---|
 | switch | 349.6 | switch_ron_block, ss, 0 C, 0.9 V | at most 50 Ohm | 41.6 Ohm |
-| driver | third-cut layout | driver_fall_block, GATE 90% to 10%, ss, 0 C, 1.0 V | at most 50 ns | no extraction (open); 8 ns on the schematic |
+| driver | 5554.1 | driver_fall_block, GATE 90% to 10%, ss, 0 C, 1.0 V | at most 50 ns | 24 ns (19 ns on the schematic) |
 | comparator | third-cut layout | comparator_delay_block, 10 mV overdrive | at most 50 us (wake delay share) | no extraction (open); 22.0, 23.6 and 11.9 us on the schematic at tt, ss and ff |
 
 The driver and comparator layouts in layout/ were drawn for the third cut. They pass the kit's DRC,
