@@ -25,7 +25,15 @@ vawake  awake_source 0 0
 rawake  awake_source awake 10k
 
 * ---------------------------------------------------------------- comparator and load
-xdut    store 0 half vref awake pbias nbias trip comparator
+* The ladder's well junctions sit outside the cell, as in the top level.
+xdut    store 0 half vref awake pbias nbias trip
++       ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 comparator
+xwell0  ladder0  0 ddnwpsub l=8u w=2.5u
+xwell1  ladder1  0 ddnwpsub l=8u w=2.5u
+xwell2  ladder2  0 ddnwpsub l=8u w=2.5u
+xwell3  ladder3  0 ddnwpsub l=8u w=2.5u
+xwell4  ladder4  0 ddnwpsub l=8u w=2.5u
+xwell5  ladder5  0 ddnwpsub l=8u w=2.5u
 ctrip   trip 0 3f
 
 .save v(store) v(trip) v(half_source)

@@ -27,11 +27,20 @@ ven      enable 0 PWL(0 0 {vstart/90} {vstart})
 xbias    vs 0 pbias nbias biasok reset ibias
 xref     vs 0 pbias nbias t3 t2 t1 t0 vref vref0 arm vref
 xdivider vs 0 half divider
-xcomp    vs 0 half vref awake pbias nbias trip comparator
+xcomp    vs 0 half vref awake pbias nbias trip
++        ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 comparator
 vmeter   vs drvstore 0
 xdriver  drvstore 0 trip enable biasok reset pbias gate awake arm driver
 xswitch  vs 0 gate load switch
 xload    load 0 electrode
+
+* The comparator ladder's well junctions, as in the top level
+xwell0   ladder0 0 ddnwpsub l=8u w=2.5u
+xwell1   ladder1 0 ddnwpsub l=8u w=2.5u
+xwell2   ladder2 0 ddnwpsub l=8u w=2.5u
+xwell3   ladder3 0 ddnwpsub l=8u w=2.5u
+xwell4   ladder4 0 ddnwpsub l=8u w=2.5u
+xwell5   ladder5 0 ddnwpsub l=8u w=2.5u
 
 * The guard holds each step to 0.5 mV of storage and 20 uV on the pair.
 xguard   vs xcomp.left xcomp.right stepguard dvstore=0.5m dvnode=20u

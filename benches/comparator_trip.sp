@@ -42,7 +42,15 @@ rhalf half_source half 100k
 vawake awake_source 0 pwl(0 0  {awake_on} 0  {awake_on + 1u} {vdd}  {awake_off} {vdd}  {awake_off + 1u} 0)
 rawake awake_source awake 10k
 
-xdut store 0 half vref awake pbias nbias trip comparator
+* the ladder's well junctions, as in the top level
+xdut store 0 half vref awake pbias nbias trip
++    ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 comparator
+xwell0 ladder0 0 ddnwpsub l=8u w=2.5u
+xwell1 ladder1 0 ddnwpsub l=8u w=2.5u
+xwell2 ladder2 0 ddnwpsub l=8u w=2.5u
+xwell3 ladder3 0 ddnwpsub l=8u w=2.5u
+xwell4 ladder4 0 ddnwpsub l=8u w=2.5u
+xwell5 ladder5 0 ddnwpsub l=8u w=2.5u
 
 * driver input gate
 ctrip trip 0 3f

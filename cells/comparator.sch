@@ -34,10 +34,10 @@ T {six like elements, body on
 own source: 14 pA at ss, 70 C
 against 0.25 pA of well leakage
 and 0.34 pA at ss, 0 C} -1620 30 0 0 0.2 0.2 {}
-T {well diodes, 2.5 x 8 um estimated: the
-kit's isolbox with its isolated region on
-the well is exactly ddnwpsub, which
-signoff does not take inside a cell} -1160 250 0 0 0.2 0.2 {}
+T {wells drawn 2.5 x 8 um: their junctions
+to the substrate (ddnwpsub) sit in the
+top level, since the sign-off checks
+take no well diode inside a cell} -1160 250 0 0 0.2 0.2 {}
 T {about 250 fF, five times the
 tap's own load: the tap
 follows TOP at once} -1060 -500 0 0 0.2 0.2 {}
@@ -126,8 +126,6 @@ N -1400 -410 -1400 -340 {lab=LADDER0}
 N -1400 -470 -1240 -470 {lab=WELL0}
 N -1240 -470 -1200 -470 {lab=WELL0}
 N -1200 -470 -1200 -410 {lab=WELL0}
-N -1200 -410 -1240 -410 {lab=WELL0}
-N -1240 -350 -1220 -350 {lab=VSS}
 N -1440 -310 -1440 -280 {lab=LADDER1}
 N -1440 -280 -1400 -280 {lab=LADDER1}
 N -1400 -340 -1400 -310 {lab=WELL1}
@@ -135,8 +133,6 @@ N -1400 -280 -1400 -210 {lab=LADDER1}
 N -1400 -340 -1240 -340 {lab=WELL1}
 N -1240 -340 -1200 -340 {lab=WELL1}
 N -1200 -340 -1200 -280 {lab=WELL1}
-N -1200 -280 -1240 -280 {lab=WELL1}
-N -1240 -220 -1220 -220 {lab=VSS}
 N -1440 -180 -1440 -150 {lab=LADDER2}
 N -1440 -150 -1400 -150 {lab=LADDER2}
 N -1400 -210 -1400 -180 {lab=WELL2}
@@ -144,8 +140,6 @@ N -1400 -150 -1400 -80 {lab=LADDER2}
 N -1400 -210 -1240 -210 {lab=WELL2}
 N -1240 -210 -1200 -210 {lab=WELL2}
 N -1200 -210 -1200 -150 {lab=WELL2}
-N -1200 -150 -1240 -150 {lab=WELL2}
-N -1240 -90 -1220 -90 {lab=VSS}
 N -1440 -50 -1440 -20 {lab=LADDER3}
 N -1440 -20 -1400 -20 {lab=LADDER3}
 N -1400 -80 -1400 -50 {lab=WELL3}
@@ -153,8 +147,6 @@ N -1400 -20 -1400 50 {lab=LADDER3}
 N -1400 -80 -1240 -80 {lab=WELL3}
 N -1240 -80 -1200 -80 {lab=WELL3}
 N -1200 -80 -1200 -20 {lab=WELL3}
-N -1200 -20 -1240 -20 {lab=WELL3}
-N -1240 40 -1220 40 {lab=VSS}
 N -1440 80 -1440 110 {lab=LADDER4}
 N -1440 110 -1400 110 {lab=LADDER4}
 N -1400 50 -1400 80 {lab=WELL4}
@@ -162,8 +154,6 @@ N -1400 110 -1400 180 {lab=LADDER4}
 N -1400 50 -1240 50 {lab=WELL4}
 N -1240 50 -1200 50 {lab=WELL4}
 N -1200 50 -1200 110 {lab=WELL4}
-N -1200 110 -1240 110 {lab=WELL4}
-N -1240 170 -1220 170 {lab=VSS}
 N -1440 210 -1440 240 {lab=LADDER5}
 N -1440 240 -1400 240 {lab=LADDER5}
 N -1400 180 -1400 210 {lab=WELL5}
@@ -171,8 +161,6 @@ N -1400 240 -1400 380 {lab=LADDER5}
 N -1400 180 -1240 180 {lab=WELL5}
 N -1240 180 -1200 180 {lab=WELL5}
 N -1200 180 -1200 240 {lab=WELL5}
-N -1200 240 -1240 240 {lab=WELL5}
-N -1240 300 -1220 300 {lab=VSS}
 N -1640 -470 -1400 -470 {lab=TOP}
 N -1200 -470 -1080 -470 {lab=TOP}
 N -1080 -470 -1080 -440 {lab=TOP}
@@ -309,16 +297,10 @@ C {lab_wire.sym} -1990 -520 0 0 {name=l11 lab=BGATE}
 C {lab_wire.sym} -1540 -470 0 0 {name=l12 lab=TOP}
 C {lab_pin.sym} -1700 -200 0 0 {name=l13 lab=NBIAS}
 C {lab_pin.sym} -1540 -200 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} -1220 -350 0 1 {name=l15 lab=VSS}
 C {lab_wire.sym} -1400 -245 0 0 {name=l16 lab=N2}
-C {lab_pin.sym} -1220 -220 0 1 {name=l17 lab=VSS}
 C {lab_wire.sym} -1400 -115 0 0 {name=l18 lab=N3}
-C {lab_pin.sym} -1220 -90 0 1 {name=l19 lab=VSS}
 C {lab_wire.sym} -1400 15 0 0 {name=l20 lab=N4}
-C {lab_pin.sym} -1220 40 0 1 {name=l21 lab=VSS}
 C {lab_wire.sym} -1400 145 0 0 {name=l22 lab=N5}
-C {lab_pin.sym} -1220 170 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} -1220 300 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} -980 -340 0 1 {name=l25 lab=TAP}
 C {lab_wire.sym} 100 -550 0 0 {name=l26 lab=LEFT}
 C {lab_wire.sym} 400 -550 0 0 {name=l27 lab=RIGHT}
@@ -360,6 +342,12 @@ C {ipin.sym} -2700 -560 0 0 {name=p5 lab=AWAKE}
 C {ipin.sym} -2700 -680 0 0 {name=p6 lab=PBIAS}
 C {ipin.sym} -2700 -600 0 0 {name=p7 lab=NBIAS}
 C {opin.sym} 2400 -550 0 0 {name=p8 lab=TRIP}
+C {iopin.sym} -1200 -410 0 0 {name=p9 lab=TOP}
+C {iopin.sym} -1200 -280 0 0 {name=p10 lab=TAP}
+C {iopin.sym} -1200 -150 0 0 {name=p11 lab=N2}
+C {iopin.sym} -1200 -20 0 0 {name=p12 lab=N3}
+C {iopin.sym} -1200 110 0 0 {name=p13 lab=N4}
+C {iopin.sym} -1200 240 0 0 {name=p14 lab=N5}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2400 -620 0 1 {name=M4 l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2060 -620 0 0 {name=M5 l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2440 -440 0 0 {name=M1 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -371,17 +359,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -1660 -520 0 0 {name=M8 l=3u w=1u ng=1 m=1 model=
 C {sg13g2_pr/cap_cmim.sym} -1780 -410 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1660 -200 0 0 {name=M9 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1420 -440 0 0 {name=M10 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} -1240 -410 0 0 {name=D1 model=isolbox l=8u w=2.5u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1420 -310 0 0 {name=M11 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} -1240 -280 0 0 {name=D2 model=isolbox l=8u w=2.5u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1420 -180 0 0 {name=M12 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} -1240 -150 0 0 {name=D3 model=isolbox l=8u w=2.5u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1420 -50 0 0 {name=M13 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} -1240 -20 0 0 {name=D4 model=isolbox l=8u w=2.5u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1420 80 0 0 {name=M14 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} -1240 110 0 0 {name=D5 model=isolbox l=8u w=2.5u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1420 210 0 0 {name=M15 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} -1240 240 0 0 {name=D6 model=isolbox l=8u w=2.5u spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1080 -410 0 0 {name=C2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -620 0 1 {name=M24 l=2.8u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -620 0 1 {name=M27 l=2.8u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

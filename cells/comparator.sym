@@ -37,5 +37,23 @@ T {NBIAS} -55 65 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=TRIP dir=out}
 L 7 60 0 80 0 {}
 T {TRIP} 25 -5 0 0 0.15 0.15 {}
+B 5 -52.5 117.5 -47.5 122.5 {name=TOP dir=inout}
+L 7 -50 100 -50 120 {}
+T {TOP} -55 95 3 0 0.15 0.15 {}
+B 5 -32.5 117.5 -27.5 122.5 {name=TAP dir=inout}
+L 7 -30 100 -30 120 {}
+T {TAP} -35 95 3 0 0.15 0.15 {}
+B 5 -12.5 117.5 -7.5 122.5 {name=N2 dir=inout}
+L 7 -10 100 -10 120 {}
+T {N2} -15 95 3 0 0.15 0.15 {}
+B 5 7.5 117.5 12.5 122.5 {name=N3 dir=inout}
+L 7 10 100 10 120 {}
+T {N3} 5 95 3 0 0.15 0.15 {}
+B 5 27.5 117.5 32.5 122.5 {name=N4 dir=inout}
+L 7 30 100 30 120 {}
+T {N4} 25 95 3 0 0.15 0.15 {}
+B 5 47.5 117.5 52.5 122.5 {name=N5 dir=inout}
+L 7 50 100 50 120 {}
+T {N5} 45 95 3 0 0.15 0.15 {}
 T {@symname} -30 60 0 0 0.2 0.2 {}
 T {@name} 0 -115 0 0 0.2 0.2 {}

@@ -8,7 +8,8 @@
 xbias     VSTORE VSS PBIAS NBIAS BIAS_OK RESET                         ibias
 xref      VSTORE VSS PBIAS NBIAS TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF0 ARM  vref
 xdivider  VSTORE VSS HALF                                              divider
-xcomp     VSTORE VSS HALF VREF AWAKE PBIAS NBIAS TRIP                  comparator
+xcomp     VSTORE VSS HALF VREF AWAKE PBIAS NBIAS TRIP
++         LADDER0 LADDER1 LADDER2 LADDER3 LADDER4 LADDER5              comparator
 xclamp    VSTORE VSS HALF VREF0 PBIAS NBIAS                            clamp
 xdriver   VSTORE VSS TRIP EN BIAS_OK RESET PBIAS GATE AWAKE ARM       driver
 xswitch   VSTORE VSS GATE VLOAD                                        switch
@@ -24,6 +25,18 @@ xswitch   VSTORE VSS GATE VLOAD                                        switch
 * picoamps, and with it in ngspice stops at the arming on slow rises, so it is
 * left out.
 xwell_lower HALF VSS ddnwpsub l=82u w=9.2u
+
+* ---------------------------------------------------------------- comparator wells
+* The six elements of the comparator's release ladder each sit in a well of
+* 2.5 um x 8 um tied to the element's source, LADDER0 (TOP) down to LADDER5.
+* Their junctions are placed here, as the divider's are, because the sign-off
+* checks take neither ddnwpsub nor isolbox inside a drawn cell.
+xwell_ladder0 LADDER0 VSS ddnwpsub l=8u w=2.5u
+xwell_ladder1 LADDER1 VSS ddnwpsub l=8u w=2.5u
+xwell_ladder2 LADDER2 VSS ddnwpsub l=8u w=2.5u
+xwell_ladder3 LADDER3 VSS ddnwpsub l=8u w=2.5u
+xwell_ladder4 LADDER4 VSS ddnwpsub l=8u w=2.5u
+xwell_ladder5 LADDER5 VSS ddnwpsub l=8u w=2.5u
 
 * ---------------------------------------------------------------- wires between blocks
 * Estimated from a floorplan of about 120 um x 80 um at 0.1 fF/um of Metal2.
