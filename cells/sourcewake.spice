@@ -19,8 +19,8 @@ xswitch   VSTORE VSS GATE VLOAD                                        switch
 * arm's source. The lower well's junction to the substrate, the kit's
 * ddnwpsub, puts its current and about 100 fF on HALF; it is placed here
 * because the sign-off tool does not take ddnwpsub inside a cell netlist, and
-* its isolbox, which it does take, stops transients once its isolated p-well
-* is shorted to the well. The upper well's junction lies across the store
+* the kit's isolbox, which it simulates but cannot match or extract, stopped
+* transients here once its isolated p-well was shorted to the well. The upper well's junction lies across the store
 * itself, where the store and the stack's wells swamp its 100 fF and its
 * picoamps, and with it in ngspice stops at the arming on slow rises, so it is
 * left out.
