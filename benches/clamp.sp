@@ -24,6 +24,7 @@ xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
 * The arming latch snaps near 0.55 V; at ff with code 15 the run stopped
 * there without a guard on TIMER less DET.
 xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
+xarmguard2 vs xdut.arm xdut.xdriver.armb stepguard dvstore=0.5m dvnode=1m
 
 .option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0

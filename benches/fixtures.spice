@@ -74,9 +74,10 @@ rt0_low   trim0  vss    {10k + 1T*(code - 2*floor(code/2))}
 * changes. The top rate, 2^19 Hz, keeps a step near 2 us while the pair
 * regenerates. Nothing of the guard connects to the circuit: it reads three
 * nodes. The slopes, product cold start, ramp, trim and clamp benches carry
-* a second guard on the driver's arming latch (TIMER less DET, 1 mV a step),
-* which keeps steps short while DET slides towards the arming snap; without
-* it slow rises, one ramp sample and one clamp code stopped at the snap.
+* two more guards on the driver's arming latch, 1 mV a step on TIMER less DET
+* and on ARM less ARMB, which keep steps short while DET slides towards the
+* arming snap and while ARM and ARMB follow it; without them slow rises, one
+* ramp sample and one clamp code stopped at the snap.
 .subckt stepguard store plus minus dvstore=0.5m dvnode=20u
 bctl    ctl 0 v = min(19, log(max(1, max(abs(ddt(v(store)))/(2*dvstore),
 +                 abs(ddt(v(plus) - v(minus)))/(2*dvnode))))/log(2))

@@ -22,6 +22,7 @@ xload   load 0 electrode
 * pair and 1 mV on the arming latch. The longest step, 1m, is 5 uV of storage.
 xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
 xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
+xarmguard2 vs xdut.arm xdut.xdriver.armb stepguard dvstore=0.5m dvnode=1m
 
 .option method=gear reltol=1e-4
 .ic v(vs)=0 v(load)=0

@@ -27,6 +27,7 @@ xguard  vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
 * The arming latch snaps as TIMER passes DET near 0.65 V of the pre-charge;
 * without a guard there the ff run of sample 8 stopped at the snap.
 xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
+xarmguard2 vs xdut.arm xdut.xdriver.armb stepguard dvstore=0.5m dvnode=1m
 .save v(vs) v(xdut.gate)
 
 * ---------------------------------------------------------------- wake and release

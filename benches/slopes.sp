@@ -35,6 +35,7 @@ xload    load 0 electrode
 * 20 uV on the comparator's pair, whose swing carries the regeneration.
 xguard   vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
 xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
+xarmguard2 vs xdut.arm xdut.xdriver.armb stepguard dvstore=0.5m dvnode=1m
 
 * A first rise faster than 20 V/s is held to about 2 mV a step by
 * breakpoints: an XSPICE triangle source whose rate, in Hz, is its control

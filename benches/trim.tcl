@@ -52,6 +52,7 @@ proc ramp {tag code temp full} {
     # and to 1 mV on TIMER less DET, where the arming latch snaps on the
     # pre-charge, as in the ramp bench
     puts $channel "xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m"
+    puts $channel "xarmguard2 vs xdut.arm xdut.xdriver.armb stepguard dvstore=0.5m dvnode=1m"
     puts $channel ".option method=gear reltol=1e-4"
     puts $channel ".save v(vs) v(xdut.gate)"
     puts $channel ".control"

@@ -96,3 +96,4 @@ ngspice runs of decks copied from their run folders.
 | The ramp at ff, mismatch sample 8, stopped at 7.23 ms (0.65 V of storage) with 'Timestep too small', naming the comparator's well diode (clean-clone CI of commit 41f9d96). | The arming latch snaps as TIMER passes DET on the 90 V/s pre-charge, and the ramp bench had no guard on that edge. A copy of the run's deck with every node saved showed TIMER and DET crossing at the stop. | The ramp and trim benches carry the arming guard (1 mV a step on TIMER less DET). The same deck then completes in 50 s, waking at 1.0998 V with 200.5 mV of hysteresis. |
 | Six of the twelve clamp loop operating points did not converge (clampstab at ss, all four, and at ff with 50 nA, same CI run); ngspice fell back to its transient operating point and read -0.37 V. | At ss, 0 C the NAND's stack nodes in the driver are held by femtoamps and sit 0.36 V away from their DC level at the end of the settling run, so Newton needs more than its default 100 iterations from the nodesets. Replacing every MIM by a plain capacitor, or gmin of 1e-13 in place of 2e-14, made it converge, while most single MIM changes did not, which marks an iteration count at its edge rather than a singular matrix. | The loop deck allows 500 iterations (itl1). The ss operating point then converges to the point of the plain-capacitor deck (60.49 against 60.42 deg), and clampstab gives 60.5 to 90.1 deg at ss and 72.0 to 90.7 at ff (`signoff sim ... clampstab`, 2026-12-25, and the clean-clone CI run of commit bc38510). |
 | The clamp at ff with trim code 15 (`make clamp-codes`, 2026-12-25) stopped at 55.1 ms, 0.55 V of storage, on its 10 V/s pre-charge. | The same arming snap, which the clamp bench had no guard on; code 8 at every corner and code 0 at ff had passed it. | The clamp bench carries the arming guard; the run then holds storage at 1.2608 V. |
+| With the driver simulated from its extracted netlist, the 0.1 V/s rise at ss, 0 C stopped at 6.55 s (0.655 V of storage), naming the divider's well diode (`signoff sim ... slopes`, 2026-12-25). | A copy of the deck with the driver's nodes saved showed TIMER already at storage and DET sliding down, with ARM rising over about a millisecond until ARMB, the inverter after it, fell; the stop came at ARMB's fall, which the guard on TIMER less DET does not see. | A third guard at 1 mV a step on ARM less ARMB in every bench that carries the arming guard. The same deck then completes (gate at least 99.93% of storage, wake at 1.1157 V), and so do the 0.1 V/s rises at ss, 70 C. |
