@@ -43,11 +43,11 @@ again as from a cold start. With nothing biased the gate follows storage by leak
 
 ARM runs from the driver back to the reference, where it ends the anchor's boost current.
 
-This is the fourth cut. It is not signed off. The switch and the driver are drawn, matched and
-simulated from their extracted netlists; the driver was drawn again for this cut's arming timer and
-latch, unarmed holds and GATE capacitor. The comparator, changed in this cut for speed and a
-buffered release tap, runs on its schematic until its layout is drawn again. The model is not made
-yet, and the other open items are listed in signoff/pending (section 2).
+This is the fourth cut. It is not signed off. The comparator, the driver and the switch are drawn,
+matched and simulated from their extracted netlists; the driver and the comparator were drawn again
+for this cut's arming timer and latch, unarmed holds, GATE capacitor, faster comparator and
+buffered release tap. The model is not made yet, and the other open items are listed in
+signoff/pending (section 2).
 
 ## 1 Commands
 
@@ -304,9 +304,9 @@ pictures in doc/layout/ by layout/pictures.py (`make layout-png`).
 
 The drawn cells are matched against their netlists without the estimated wire loads (cparasitic),
 which the extraction replaces with the drawn wiring; `make netlist` writes those netlists as
-build/xschem/CELL.lvs.spice. The lower well junction of the divider (the kit's ddnwpsub) is placed in
-the top level, cells/sourcewake.spice, because the sign-off tool does not take ddnwpsub inside a
-cell's netlist.
+build/xschem/CELL.lvs.spice. The lower well junction of the divider and the six well junctions of
+the comparator's release ladder (the kit's ddnwpsub) are placed in the top level,
+cells/sourcewake.spice, because the sign-off checks take no well junction inside a cell's netlist.
 
 Three planted faults are patches in tests/faults/, each listed as a [[fault]] in its configuration,
 as the following table shows.
@@ -315,7 +315,7 @@ as the following table shows.
 |---|---|---|
 | startup_open | the current reference's start-up path left open | the startup row (1.2 V at ss, 20 V/s) |
 | arming_thin_oxide | the arming latch's hold and ARM pull-up drawn thin-oxide, so the latch stays armed through a collapse | coldstart_restart_off_500n, which finds no second start at tt and ss, 0 and 70 C |
-| quad_gate_swap | one HALF device of the comparator's quad with its gate on VREF | the comparator's LVS, once the comparator is drawn again |
+| quad_gate_swap | the gate of one HALF half of the comparator's input row on VREF | the comparator's LVS |
 
 ## 6 Layout
 
@@ -334,15 +334,21 @@ figures below are from the clean-clone `.ci/run` of commit bc38510 (2026-12-25).
 |---|---|---|---|---|
 | switch | 349.6 | switch_ron_block, ss, 0 C, 0.9 V | at most 50 Ohm | 41.6 Ohm |
 | driver | 5554.1 | driver_fall_block, GATE 90% to 10%, ss, 0 C, 1.0 V | at most 50 ns | 24 ns (19 ns on the schematic) |
-| comparator | third-cut layout | comparator_delay_block, 10 mV overdrive | at most 50 us (wake delay share) | no extraction (open); 22.0, 23.6 and 11.9 us on the schematic at tt, ss and ff |
+| comparator | 3742.7 | comparator_delay_block, 10 mV overdrive at HALF | at most 50 us (wake delay share) | 36.3, 39.8 and 18.6 us at tt, ss and ff (22.0, 23.6 and 11.9 us on the schematic) |
 
-The driver and comparator layouts in layout/ were drawn for the third cut. They pass the kit's DRC,
-but they predate the arming timer and latch, the unarmed holds and the GATE capacitor of the driver
-and the buffered release tap of the comparator, so their LVS and extraction fail and both blocks
-run on their schematics in the macro's configuration. The planted layout fault
-(tests/faults/quad_gate_swap.patch, one HALF device of the quad with its gate on VREF) can only be
-caught once the comparator passes LVS again. The layout pictures are doc/layout/CELL.png, and those
-of the driver and the comparator show the third cut.
+The driver is drawn in a PMOS row and an NMOS row with a channel of Metal2 tracks between them,
+thick-oxide devices first in each row, and its MIM capacitors over the rows. The comparator is
+drawn in two rows with a wiring channel. Its three like input devices (HALF, VREF and the release
+tap TAP) are each split in two and placed HALF VREF TAP TAP VREF HALF between dummies, so that they
+share one centroid, and the buffer's pair is placed A B B A. Each of the six elements of the
+release ladder sits in its own well tied to its source; the wells' junctions to the substrate are
+placed in the top level beside the comparator, as the divider's lower well is, because neither the
+LVS nor the extraction check takes a well junction inside a drawn cell. The extracted comparator is
+1.6 to 1.7 times slower than its schematic, from about 8 to 12 fF of wiring on LEFT, RIGHT and
+ASLEEP against the schematic's 2 to 3 fF estimates; its rows were ordered to keep those nets short.
+
+The planted layout fault (tests/faults/quad_gate_swap.patch, the gate of one HALF half of the
+input row on VREF) is caught by the comparator's LVS. The layout pictures are doc/layout/CELL.png.
 
 ### 6.1 Layout rules
 

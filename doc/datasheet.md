@@ -8,9 +8,8 @@ diode-connected PMOS is compared with a trimmed MOS reference, so the threshold 
 devices and one reference. A shunt clamp on the untrimmed reference core caps the store above 1.22 V.
 The driver arms only after a timer that counts from the reference's own current, so a store that
 rises at any pace wakes at the threshold, and every state node returns to its sleeping value when
-the store collapses. This revision is the fourth cut: the switch and the driver are drawn and
-simulated from their extracted netlists, the other blocks from their schematics, and the comparator
-is to be drawn again on its present schematic. Its results and open items are in the README,
+the store collapses. This revision is the fourth cut: the comparator, the driver and the switch are
+drawn and simulated from their extracted netlists, the other blocks from their schematics. Its results and open items are in the README,
 section 2, and in signoff/pending.
 
 ## 2 Pins
@@ -37,7 +36,7 @@ Figures are given at the conditions below unless a table says otherwise.
 | Storage | 1.2 V for static figures |
 | Photocurrent | 50 nA per cell, kpar = 0.1 (clamp: 500 nA, kpar = 0) |
 | Trim code | 8 |
-| View | schematic with estimated wire loads; the switch and the driver extracted (capacitance, with the switch's strap resistance in series) |
+| View | schematic with estimated wire loads; the comparator, driver and switch extracted (capacitance, with the switch's strap resistance in series) |
 
 ## 4 Blocks
 
@@ -82,15 +81,16 @@ asleep, and the store rises again as from a cold start. EN low at any time opens
 ## 6 Pictures
 
 The comparator and the driver as drawn in xschem (doc/cells/comparator.png, doc/cells/driver.png)
-show the circuits behind the figures above, and the layouts of the switch and the driver
-(doc/layout/switch.png, doc/layout/driver.png) the blocks as extracted. The comparator's layout
-picture in doc/layout/ is of the third cut and does not show the present circuit. The pictures are generated from the sources by `make cell-pictures` and
+show the circuits behind the figures above, and the layouts of the comparator, the driver and the
+switch (doc/layout/CELL.png) the blocks as extracted. The pictures are generated from the sources by `make cell-pictures` and
 `make layout-png`.
 
 ![comparator](cells/comparator.png)
 
 ![driver](cells/driver.png)
 
-![switch layout](layout/switch.png)
+![comparator layout](layout/comparator.png)
 
 ![driver layout](layout/driver.png)
+
+![switch layout](layout/switch.png)
