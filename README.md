@@ -252,14 +252,14 @@ stops at the start-up or at the wake.
 |---|---|---|
 | Maximum step tied to the storage slope | every transient | a few millivolts of storage a step, 5 us or less where a run crosses the wake or the release |
 | Step guard on storage and on the comparator's pair | every whole-macro transient | `stepguard` in benches/fixtures.spice on VSTORE and on xcomp.left less xcomp.right, 0.5 mV and 20 uV a step |
-| Arming guard | rises through the arming, about 0.5 to 0.7 V of storage | a second `stepguard` on xdriver.timer less xdriver.det at 1 mV a step |
+| Arming guards | rises through the arming, about 0.5 to 0.7 V of storage | two more `stepguard` instances, on xdriver.timer less xdriver.det and on xdriver.arm less xdriver.armb, 1 mV a step each |
 | Current reference start-up | start-up ramps | at most min(2 mV of storage, 0.1 ms) a step (startup bench) |
 | Well diode sidewall charge | decks with the photodiode stack | the stack's two well capacitor models take fcs = 0.95 by altermod (well_junction bench) |
 | gmin | every deck | 2e-14 S, since the default 1e-12 S across each well junction moves the comparator's release tap |
 
 The guards connect to nothing. Each is an XSPICE triangle source whose breakpoints hold the step to
 the given change of the nodes it reads at their present slopes, so slow phases still run at up to
-50 ms a step. benches/product_coldstart.sp is an example of a whole-macro deck with both guards and
+50 ms a step. benches/product_coldstart.sp is an example of a whole-macro deck with every guard and
 the stack's change: the 10 uF store charged from 0 V by the stack at 50 nA through the arming and
 the wake.
 
