@@ -8,6 +8,7 @@ CELLS    := ibias vref divider comparator clamp driver switch
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS)) \
             $(patsubst %,build/xschem/%.lvs.spice,comparator driver switch)
 SIM      := signoff sim $(CONFIG)
+MODEL    := build/model/sourcewake.osdi
 RECORD   := build/records
 
 ROW_BENCHES   := iq ramp trim coldstart cycle clamp clampstab startup delay ron \
@@ -16,11 +17,11 @@ BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
                  comparator_trip clamp_dc clamp_loop driver_edge driver_slow \
                  well_junction switch_leak
 
-.PHONY: all netlist test tcltest signoff run benches records \
+.PHONY: all netlist model test tcltest signoff run benches records \
         sweep-kpar product-ramp-hot clamp-codes iq-hot en-toggle \
         mismatch photocurrent product-coldstart release-crossings \
         divider-corners slopes-matrix crossings clean
-all: netlist
+all: netlist model
 
 # ---------------------------------------------------------------- netlists
 netlist: $(NETLISTS)
@@ -37,17 +38,27 @@ build/xschem/%.spice: cells/%.sch
 build/xschem/%.lvs.spice: build/xschem/%.spice
 	grep -v ' cparasitic ' $< > $@
 
+# ---------------------------------------------------------------- model
+# Every simulation loads the compiled model ([spice] osdi), so each bench
+# target needs it.
+model: $(MODEL)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
 # ---------------------------------------------------------------- tests
 # Every configuration in signoff/ is run, each ending in its own verdict line;
 # a failed one does not stop the others.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist tcltest ruletest layout rules signoff
+test: netlist model tcltest ruletest layout rules signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist model layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -55,16 +66,16 @@ signoff: netlist layout
 
 # ---------------------------------------------------------------- benches
 # One bench at the typical corner: make bench-ramp
-bench-%: netlist layout
+bench-%: netlist model layout
 	$(SIM) $* --corner tt
 
-benches: netlist layout
+benches: netlist model layout
 	@for bench in $(ROW_BENCHES) $(BLOCK_BENCHES); do \
 	  $(SIM) $$bench --corner tt || exit 1; \
 	done
 
 # Product cycle on the 10 uF store at 50 nA, typical corner
-run: netlist layout
+run: netlist model layout
 	$(SIM) cycle --corner tt --at iph=50n
 
 # ---------------------------------------------------------------- recorded runs
@@ -72,38 +83,38 @@ run: netlist layout
 records: sweep-kpar product-ramp-hot clamp-codes iq-hot product-coldstart \
          release-crossings divider-corners slopes-matrix
 
-sweep-kpar: netlist layout
+sweep-kpar: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) pvcell --corner tt --at temp=27,70 --at kpar=0,0.1,0.2,0.3 \
 	  | tee $(RECORD)/sweep-kpar.txt
 
-product-ramp-hot: netlist layout
+product-ramp-hot: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) cycle_hot --corner tt --at temp=70 --at iph=50n --at length=200 | tee $(RECORD)/product-ramp-hot.txt
 
-clamp-codes: netlist layout
+clamp-codes: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) clamp --corner tt --at code=0,15 | tee $(RECORD)/clamp-codes.txt
 	$(SIM) clamp --corner ff --at code=0,15 | tee -a $(RECORD)/clamp-codes.txt
 
-iq-hot: netlist layout
+iq-hot: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) iq --corner tt --at temp=70 | tee $(RECORD)/iq-hot.txt
 
 # The 10 uF store from 0 V on the stack alone at 50 nA, tt at 0, 27, 70 C
-product-coldstart: netlist layout
+product-coldstart: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) product_coldstart --corner tt --at iph=50n --at temp=0,27,70 \
 	  | tee $(RECORD)/product-coldstart.txt
 
 # Wake and release at the crossings ss, 70 C and ff, 0 C, 30 samples each
-release-crossings: netlist layout
+release-crossings: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) ramp --corner ss --at temp=70 --samples 30 | tee $(RECORD)/release-crossings.txt
 	$(SIM) ramp --corner ff --at temp=0 --samples 30 | tee -a $(RECORD)/release-crossings.txt
 
 # The divider's step at the capacitor corners crossed against the transistors
-divider-corners: netlist layout
+divider-corners: netlist model layout
 	@mkdir -p $(RECORD)
 	signoff sim signoff/records/crossings.toml divider_step \
 	  --corner tt,ss,ff,ss_capbcs,ff_capwcs | tee $(RECORD)/divider-corners.txt
@@ -112,7 +123,7 @@ divider-corners: netlist layout
 # sweeps storage itself, down to 0.5 V, so it takes no low-storage corner.
 CROSSING_BENCHES := ibias_current vref_code comparator_trip clamp_dc driver_edge \
                     switch_leak
-crossings: netlist layout
+crossings: netlist model layout
 	@mkdir -p $(RECORD)
 	@rm -f $(RECORD)/crossings.txt
 	@for bench in $(CROSSING_BENCHES); do \
@@ -126,23 +137,23 @@ crossings: netlist layout
 	cat $(RECORD)/crossings.txt; exit $${status:-0}
 
 # Every slope of the slopes bench at every corner, both ends of temperature
-slopes-matrix: netlist layout
+slopes-matrix: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) slopes --corner tt,ss,ff --at temp=0,70 \
 	  --at slope=0.1,20,1000,10000,step | tee $(RECORD)/slopes-matrix.txt
 
 # EN taken low and high again at three storage levels
-en-toggle: netlist layout
+en-toggle: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) en_toggle --corner tt --at level=0.5,0.95,1.2 | tee $(RECORD)/en-toggle.txt
 
 # 100 fixed seeds of the untrimmed ramp, against the 12 samples in CI
-mismatch: netlist layout
+mismatch: netlist model layout
 	@mkdir -p $(RECORD)
 	$(SIM) ramp --corner tt --samples 100 | tee $(RECORD)/mismatch.txt
 
 # Cold start and cycle at the four photocurrents, both ends of temperature
-photocurrent: netlist layout
+photocurrent: netlist model layout
 	@mkdir -p $(RECORD)
 	@for corner in tt ss ff; do \
 	  $(SIM) coldstart --corner $$corner --at temp=0,70 --at iph=50n,100n,200n,500n; \
