@@ -12,7 +12,7 @@ MODEL    := build/model/sourcewake.osdi
 RECORD   := build/records
 
 ROW_BENCHES   := iq ramp trim coldstart cycle clamp clampstab startup delay ron \
-                 slopes en_slow
+                 slopes en_slow model
 BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
                  comparator_trip clamp_dc clamp_loop driver_edge driver_slow \
                  well_junction switch_leak

@@ -31,7 +31,7 @@ set corner_temp $env(SIGNOFF_TEMP)
 
 # ---------------------------------------------------------------- one run
 # Writes the deck, runs ngspice and returns its output. Any ngspice error
-# stops the bench.
+# stops the bench. %ROOT% in a body stands for the project's root.
 proc simulate {tag temp body} {
     global workdir header env root
     set deck [file join $workdir $tag.sp]
@@ -169,11 +169,11 @@ set levels [model::threshold $vref_wake \
 # ---------------------------------------------------------------- draw and leakage
 # The macro with EN low at 1.2 V and then 0.9 V of storage, and the open
 # switch alone with its gate at storage and its drain at VSS, at both ends
-# of the temperature range. Both decks of the macro carry the ramp bench's
-# step guards.
+# of the temperature range. The storage exponent of the draw is taken at
+# 0 C. Both decks of the macro carry the ramp bench's step guards.
 set draw_points {}
-set draw_low_points {}
 set leak_points {}
+set storage_points {}
 foreach temp {0 70} {
     set text [simulate draw_$temp $temp {
 vsupply  supply 0 pwl(0 0 10m 1.2 30m 1.2 32m 0.9 50m 0.9)
@@ -205,16 +205,16 @@ echo "leak_a = $&high_leak"
 }]
     set draw [figures draw_$temp $text {draw_high_a draw_low_a leak_a}]
     lappend draw_points [list $temp [dict get $draw draw_high_a]]
-    lappend draw_low_points [list [dict get $draw draw_low_a] [dict get $draw draw_high_a]]
     lappend leak_points [list $temp [dict get $draw leak_a]]
+    if {![llength $storage_points]} {
+        set storage_points [list [list 0.9 [dict get $draw draw_low_a]] \
+                                 [list 1.2 [dict get $draw draw_high_a]]]
+    }
 }
 if {[catch {
     lassign [model::exponential $draw_points] tnom iq iq_tc
     lassign [model::exponential $leak_points] leak_tnom leak leak_tc
-    lassign [lindex $draw_low_points 0] low_draw high_draw
-    set storage_fit [model::power [list [list 0.9 $low_draw] [list 1.2 $high_draw]]]
-    set viq [lindex $storage_fit 0]
-    set iq_power [lindex $storage_fit 2]
+    lassign [model::power $storage_points] viq iq_viq iq_power
 } message]} {
     puts stderr "model: draw: $message"
     exit 1

@@ -14,28 +14,28 @@ module sourcewake(VSTORE, VSS, VLOAD, EN, TRIM3, TRIM2, TRIM1, TRIM0);
     electrical awake;
 
     // ------------------------------------------------------------- threshold
-    parameter real vwake     = 1.10   from (0:inf);   // wake at code 8 (V)
-    parameter real hyst      = 0.200  from [0:inf);   // wake less release (V)
-    parameter real trim_step = 0.015  from [0:inf);   // threshold per code (V)
-    parameter real sharpness = 0.1e-3 from (0:inf);   // width of the decision (V)
-    parameter real tau       = 1e-6   from (0:inf);   // decision time constant (s)
+    parameter real vwake      = 1.10   from (0:inf);  // wake at code 8 (V)
+    parameter real hyst       = 0.200  from [0:inf);  // wake less release (V)
+    parameter real trim_step  = 0.015  from [0:inf);  // threshold per code (V)
+    parameter real sharpness  = 0.1e-3 from (0:inf);  // width of the decision (V)
+    parameter real tau        = 1e-6   from (0:inf);  // decision time constant (s)
 
     // ------------------------------------------------------------- draw
-    parameter real iq        = 5e-9   from [0:inf);   // draw at viq and tnom (A)
-    parameter real viq       = 1.2    from (0:inf);   // storage of iq (V)
-    parameter real iq_power  = 1.0    from [0:inf);   // draw against storage, exponent
-    parameter real iq_tc     = 0.03;                   // draw, log slope in temperature (1/K)
+    parameter real iq         = 5e-9   from [0:inf);  // draw at viq and tnom (A)
+    parameter real viq        = 1.2    from (0:inf);  // storage of iq (V)
+    parameter real iq_power   = 1.0;                  // exponent against storage
+    parameter real iq_tc      = 0.03;                 // log slope in temperature (1/K)
 
     // ------------------------------------------------------------- switch
     parameter real ron        = 40.0   from (0:inf);  // on-resistance (Ohm)
     parameter real leak       = 1e-9   from [0:inf);  // off leakage at tnom (A)
-    parameter real leak_tc    = 0.05;                 // leakage, log slope in temperature (1/K)
+    parameter real leak_tc    = 0.05;                 // log slope in temperature (1/K)
 
-    parameter real tnom = 27.0;                        // reference temperature (C)
+    parameter real tnom       = 27.0;                 // temperature of iq and leak (C)
 
     real vstore, vt, rise;
     real enable, code, threshold, target, state;
-    real draw, off_current;
+    real level, draw, off_current;
 
     analog function real high;
         input level, supply, width;
@@ -66,8 +66,10 @@ module sourcewake(VSTORE, VSS, VLOAD, EN, TRIM3, TRIM2, TRIM1, TRIM0);
         I(awake) <+ V(awake) - target;
         I(awake) <+ ddt(tau * V(awake));
 
-        // Quiescent draw of the monitors
-        draw = iq * pow(max(vstore, 0.0) / viq, iq_power) * exp(iq_tc * rise);
+        // Quiescent draw of the monitors. The storage is floored smoothly
+        // near 1 mV, so that a power below 1 keeps a finite slope at 0 V.
+        level = 0.5 * (vstore + sqrt(vstore * vstore + 1e-6));
+        draw  = iq * pow(level / viq, iq_power) * exp(iq_tc * rise) * tanh(vstore / vt);
         I(VSTORE, VSS) <+ draw;
 
         // Switch: the on-conductance follows the fourth power of the state,
