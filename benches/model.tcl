@@ -167,16 +167,20 @@ set levels [model::threshold $vref_wake \
     [dict get $trips trip_up_v] [dict get $trips trip_down_v]]
 
 # ---------------------------------------------------------------- draw and leakage
-# The macro with EN low at 1.2 V and then 0.9 V of storage, and the open
-# switch alone with its gate at storage and its drain at VSS, at both ends
-# of the temperature range. The storage exponent of the draw is taken at
-# 0 C. Both decks of the macro carry the ramp bench's step guards.
+# The macro with EN low at 1.2 V and then 0.9 V of storage, each averaged
+# over 3 ms from 5 ms after storage stops, where the draw has settled, and
+# the open switch alone with its gate at storage and its drain at VSS, at
+# both ends of the temperature range. The storage exponent of the draw is
+# taken at 0 C. The arming guard of the ramp bench stays: without it the
+# slow corner at 0 C stopped near 0.58 V of storage. The comparator's guard
+# is left out because it doubled the run; the typical and slow corners run
+# without it.
 set draw_points {}
 set leak_points {}
 set storage_points {}
 foreach temp {0 70} {
     set text [simulate draw_$temp $temp {
-vsupply  supply 0 pwl(0 0 10m 1.2 30m 1.2 32m 0.9 50m 0.9)
+vsupply  supply 0 pwl(0 0 10m 1.2 18m 1.2 19m 0.9 26m 0.9)
 rsource  supply vs 5
 vmeter   vs macro 0
 xdut     macro 0 load en trim3 trim2 trim1 trim0 sourcewake
@@ -185,17 +189,16 @@ xload    load 0 electrode
 vleak    leakload 0 0
 xswitch  vs 0 vs leakload switch
 .include %ROOT%/cells/sourcewake.spice
-xguard   vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
 xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
 .option method=gear reltol=1e-4
 .save i(vmeter) i(vleak)
-.tran 10u 50m 0 5u
+.tran 10u 26m 0 5u
 .control
 run
-meas tran high_draw avg i(vmeter) from=25m to=30m
-meas tran low_draw avg i(vmeter) from=45m to=50m
-meas tran high_leak avg i(vleak) from=25m to=30m
-meas tran low_leak avg i(vleak) from=45m to=50m
+meas tran high_draw avg i(vmeter) from=15m to=18m
+meas tran low_draw avg i(vmeter) from=23m to=26m
+meas tran high_leak avg i(vleak) from=15m to=18m
+meas tran low_leak avg i(vleak) from=23m to=26m
 let draw_high_a = high_draw - high_leak
 let draw_low_a = low_draw - low_leak
 echo "draw_high_a = $&draw_high_a"
@@ -302,6 +305,7 @@ wrdata [file join $workdir model_ramp.txt] v(vs) gate
 .endc
 "
 
+# The macro's ramp carries both of the ramp bench's guards.
 simulate macro_ramp $corner_temp "
 .include [file join $root cells sourcewake.spice]
 $stimulus
