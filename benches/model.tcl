@@ -128,9 +128,10 @@ set divider [figures divider $text {ratio_wake ratio_release}]
 # does on a 20 V/s storage ramp, through 100 kOhm. It rises through VREF with
 # AWAKE low and storage at the wake level; then AWAKE rises, storage and VREF
 # go to their release levels, and HALF falls until TRIP does.
-set low [expr {$vref_wake - 0.04}]
-set high [expr {$vref_wake + 0.04}]
-set bottom [expr {$vref_release - 0.16}]
+set low [format %.6g [expr {$vref_wake - 0.04}]]
+set high [format %.6g [expr {$vref_wake + 0.04}]]
+set bottom [format %.6g [expr {$vref_release - 0.16}]]
+set fall_end [format %.6g [expr {0.012 + ($high - $bottom) / 10.0}]]
 set text [simulate comparator $corner_temp "
 vstore   source 0 pwl(0 0 100u 1.1 11m 1.1 11.1m 0.9)
 rstore   source store 5
@@ -142,7 +143,7 @@ inbias   bench nbias 1n
 xndiode  nbias nbias 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 vref     vref_source 0 pwl(0 $vref_wake 11m $vref_wake 11.001m $vref_release)
 rref     vref_source vref 100k
-vhalf    half_source 0 pwl(0 $low 2m $low 10m $high 12m $high 28m $bottom)
+vhalf    half_source 0 pwl(0 $low 2m $low 10m $high 12m $high $fall_end $bottom)
 rhalf    half_source half 100k
 vawake   awake_source 0 pwl(0 0 10.5m 0 10.501m 1.1 11m 1.1 11.1m 0.9)
 rawake   awake_source awake 10k
@@ -150,7 +151,7 @@ xdut     store 0 half vref awake pbias nbias trip comparator
 ctrip    trip 0 3f
 .option method=gear reltol=1e-4
 .save v(store) v(half) v(vref) v(awake) v(trip)
-.tran 1u 28m 0 1u
+.tran 1u $fall_end 0 1u
 .control
 run
 wrdata [file join $workdir comparator.txt] v(store) v(half) v(vref) v(awake) v(trip)
