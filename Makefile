@@ -39,8 +39,8 @@ build/xschem/%.lvs.spice: build/xschem/%.spice
 	grep -v ' cparasitic ' $< > $@
 
 # ---------------------------------------------------------------- model
-# Every simulation loads the compiled model ([spice] osdi), so each bench
-# target needs it.
+# The model bench loads the compiled model itself, so every target that can
+# run it builds the model first.
 model: $(MODEL)
 
 build/model/%.osdi: model/%.va

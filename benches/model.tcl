@@ -147,7 +147,14 @@ vhalf    half_source 0 pwl(0 $low 2m $low 10m $high 12m $high $fall_end $bottom)
 rhalf    half_source half 100k
 vawake   awake_source 0 pwl(0 0 10.5m 0 10.501m 1.1 11m 1.1 11.1m 0.9)
 rawake   awake_source awake 10k
-xdut     store 0 half vref awake pbias nbias trip comparator
+xdut     store 0 half vref awake pbias nbias trip
++        ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 comparator
+xwell0   ladder0 0 ddnwpsub l=8u w=2.5u
+xwell1   ladder1 0 ddnwpsub l=8u w=2.5u
+xwell2   ladder2 0 ddnwpsub l=8u w=2.5u
+xwell3   ladder3 0 ddnwpsub l=8u w=2.5u
+xwell4   ladder4 0 ddnwpsub l=8u w=2.5u
+xwell5   ladder5 0 ddnwpsub l=8u w=2.5u
 ctrip    trip 0 3f
 .option method=gear reltol=1e-4
 .save v(store) v(half) v(vref) v(awake) v(trip)
@@ -191,6 +198,7 @@ vleak    leakload 0 0
 xswitch  vs 0 vs leakload switch
 .include %ROOT%/cells/sourcewake.spice
 xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
+xarmguard2 vs xdut.arm xdut.xdriver.armb stepguard dvstore=0.5m dvnode=1m
 .option method=gear reltol=1e-4
 .save i(vmeter) i(vleak)
 .tran 10u 26m 0 5u
@@ -313,6 +321,7 @@ $stimulus
 xdut     vs 0 load en trim3 trim2 trim1 trim0 sourcewake
 xguard   vs xdut.xcomp.left xdut.xcomp.right stepguard dvstore=0.5m dvnode=20u
 xarmguard vs xdut.xdriver.timer xdut.xdriver.det stepguard dvstore=0.5m dvnode=1m
+xarmguard2 vs xdut.arm xdut.xdriver.armb stepguard dvstore=0.5m dvnode=1m
 .save v(vs) v(xdut.gate)
 .control
 tran 10u 62m 0 5u
