@@ -92,7 +92,7 @@ ngspice runs of decks copied from their run folders.
 | With the upper well's junction in, the 0.1 V/s slope run stopped at the arming (tt, 0.573 V). | Bisected: the run completes without that diode, which lies across the store itself. | Left out; the store and the stack's wells swamp its 100 fF and picoamps. |
 | Slow rises stopped at the arming snap, at 0.49 to 0.65 V, naming the divider's well diode. | Bisected on the slopes deck: with a second step guard on TIMER less DET at 10 mV a step the stop moved; at 1 mV a step the runs at ss, 0 C and ff, 70 C complete. A MIM on okq (1 pF), on ARMB and on the reference's boost node give those edges microseconds. | The slopes bench and the product cold start carry the arming guard, the benches that rise slowly through the arming. The slopes rows at ss, 0 C and ff, 70 C complete; the whole slope matrix has not been run (signoff/pending). |
 | Two macros in one iq deck stopped at 4.9 ms at ff, 70 C, though each alone ran. | The deck had no step guard and two arming edges. | One macro: EN low at 1.2 V, then storage at 1.05 V and EN high for the waiting draw. |
-| Slow EN edges draw 3.3 to 30.7 nA above the steady level before the gate moves (en_slow bench, tt, ss and ff). | The NAND, SNAP and HOLD stages follow EN through mid-rail at its own pace. | Open. A six-device thick-oxide Schmitt trigger on EN (0.3/40 um throughout) made it 138 nA, because its feedback devices pass tens of nanoamps when on; a bias-starved Schmitt is the next attempt. |
+| Slow EN edges draw 3.3 to 30.7 nA above the steady level before the gate moves (en_slow bench, tt, ss and ff). | The NAND, SNAP and HOLD stages follow EN through mid-rail at its own pace. A regenerated edge into the NAND is not enough. Driven by an ideal source that draws nothing, the driver still drew 55 nA on the rise and 42 nA on the fall (driver and current reference alone, tt), because SLEEP's 220 fF charges through M2 and the stack's gate capacitors move 3 to 7.5 us before GATE leaves its rail, beyond the bench's 2 us lead. | Open after three attempts. A six-device thick-oxide Schmitt trigger on EN (0.3/40 um throughout) made it 138 nA, because its feedback devices pass tens of nanoamps when on. The third took EN out of the NAND and let it gate HOLD through a bias-starved input. ENSENSE is pulled up by one bias unit, plus a second until ENBUF rises, and down by a thick-oxide NMOS on EN, and a kick armed by the lagging ENB finishes each edge. With a thin-oxide kick (0.15/2 um) it read 4.16 nA at tt and 3.22 nA at ss, but at ff, 70 C the kick's off leak of about 2.3 nA outweighs the two units, so ENSENSE sank to 0.5 V with EN low and the run stopped there in the pre-charge. A thick-oxide kick (0.3/1 um) reads 7.15 nA at tt, and two stacked thin ones 5.34 nA before the 100 ms rise stopped at tt. In each the peak, 2 us before GATE moves, is the crossover of ENBUF's inverter while ENSENSE creeps through its trip at one unit's pace, with the units' own 2 nA on a rise. The draw with EN low and storage above the threshold also rose, by 0.2 nA at tt and about 4 nA at ff, 70 C besides the kick's leak, since SLEEP, SNAP and HOLD then rest in their waking states. The 100 ms rise ran to its end only with a step guard of 1 mV on ENSENSE less ENB; a short copy of the deck without the kick completes (en_slow with `--schematic`, 2026-12-25). |
 | The ramp at ff, mismatch sample 8, stopped at 7.23 ms (0.65 V of storage) with 'Timestep too small', naming the comparator's well diode (clean-clone CI of commit 41f9d96). | The arming latch snaps as TIMER passes DET on the 90 V/s pre-charge, and the ramp bench had no guard on that edge. A copy of the run's deck with every node saved showed TIMER and DET crossing at the stop. | The ramp and trim benches carry the arming guard (1 mV a step on TIMER less DET). The same deck then completes in 50 s, waking at 1.0998 V with 200.5 mV of hysteresis. |
 | Six of the twelve clamp loop operating points did not converge (clampstab at ss, all four, and at ff with 50 nA, same CI run); ngspice fell back to its transient operating point and read -0.37 V. | At ss, 0 C the NAND's stack nodes in the driver are held by femtoamps and sit 0.36 V away from their DC level at the end of the settling run, so Newton needs more than its default 100 iterations from the nodesets. Replacing every MIM by a plain capacitor, or gmin of 1e-13 in place of 2e-14, made it converge, while most single MIM changes did not, which marks an iteration count at its edge rather than a singular matrix. | The loop deck allows 500 iterations (itl1). The ss operating point then converges to the point of the plain-capacitor deck (60.49 against 60.42 deg), and clampstab gives 60.5 to 90.1 deg at ss and 72.0 to 90.7 at ff (`signoff sim ... clampstab`, 2026-12-25, and the clean-clone CI run of commit bc38510). |
 | The clamp at ff with trim code 15 (`make clamp-codes`, 2026-12-25) stopped at 55.1 ms, 0.55 V of storage, on its 10 V/s pre-charge. | The same arming snap, which the clamp bench had no guard on; code 8 at every corner and code 0 at ff had passed it. | The clamp bench carries the arming guard; the run then holds storage at 1.2608 V. |
