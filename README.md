@@ -46,8 +46,9 @@ ARM runs from the driver back to the reference, where it ends the anchor's boost
 This is the fourth cut. It is not signed off. The comparator, the driver and the switch are drawn,
 matched and simulated from their extracted netlists; the driver and the comparator were drawn again
 for this cut's arming timer and latch, unarmed holds, GATE capacitor, faster comparator and
-buffered release tap. The model is not made yet, and the other open items are listed in
-signoff/pending (section 2).
+buffered release tap. The Verilog-A model (model/sourcewake.va) and the bench that checks it
+against the transistors stand; its cycle record on the 10 uF store and the datasheet of the
+model's view are still open. The open items are listed in signoff/pending (section 2).
 
 ## 1 Commands
 
@@ -239,6 +240,27 @@ driver's fall is at ss, 0 C, 1.0 V, as the plan names it.
 | driver | GATE fall 90% to 10% into 1.1 pF plus its 1 pF, ss, 0 C, 1.0 V | 8 ns | driver_edge |
 | switch | leakage, open, with storage across it | 1.19 nA | switch_leak |
 | well junction | charge step of the kit's well diode across 0.15 to 0.40 V forward | -39.9 fC | well_junction |
+
+### 2.2 Behavioural model
+
+model/sourcewake.va is the view a chip team simulates the macro with. It has the macro's ports and
+is written without events: the wake state is a voltage on an internal node that relaxes towards a
+tanh decision at the threshold, which falls by the hysteresis while the state is high, so the state
+snaps. Its parameters are the wake threshold at code 8 with 15 mV a code, the hysteresis, the
+quiescent draw as a power of storage and an exponential in temperature, the switch's on-resistance
+and its off leakage against temperature. EN low forces the state to zero. `make` compiles it with
+OpenVAF.
+
+The model bench (benches/model.tcl, with its parameter fitting and edge finding in
+scripts/model.tcl and their tests in tests/model.test) builds the parameters at its corner from
+block runs only: VREF at code 8 at the wake and release levels, the divider's ratio, the
+comparator's trip points with AWAKE low and high, the draw with EN low at 1.2 and 0.9 V and the
+open switch at 0 and 70 C, and an on-resistance run. It then runs the 20 V/s ramp on the model and
+on the whole transistor macro and prints their difference, which the locked row model_agreement
+judges. The bench's own runs on this revision (`signoff sim signoff/sourcewake.toml model --corner
+C`, 2026-12-25) gave 0.89 mV at tt; at ss the bench's first run, on the schematic comparator and
+driver, gave 1.23 mV. What the model misses is what the blocks alone miss: the driver's delay, the
+switch's load on storage and the bias interplay.
 
 ## 3 Simulating the transistor macro
 
