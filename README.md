@@ -186,6 +186,18 @@ divider's HALF sits 47.5 mV low at 0.5 V of storage at ss, 70 C, toward asleep. 
 the threshold is 12.9 to 16.7 mV a code over every corner and temperature, against the 15 mV of the
 specification.
 
+The cold start of the 500 pF store was run at 50, 100, 200 and 500 nA at tt, ss and ff, at 0 and
+70 C (the cold-start half of `make photocurrent`, run as `signoff sim signoff/sourcewake.toml
+coldstart --corner tt,ss,ff --at temp=0,70 --at iph=50n,100n,200n,500n`, output in
+build/records/photocurrent-coldstart.txt). In 22 of the 24 cases the switch gate stayed at 94.5% of
+storage or more until 0.99 V and the macro woke at 1.087 to 1.174 V, and the restart after the
+collapse held the gate at 99.998% or more and woke at 1.087 to 1.176 V; the lowest gate share and
+the highest wake are at ss, 0 C, 500 nA. At ff, 70 C with 50 and 100 nA the store never reached the
+threshold. There the open switch leaks about 40 nA and the macro draws 68 nA in all, while the
+stack gives about 32 nA at 1.1 V from 50 nA of light, so storage settles below the wake; the
+specification asks the fast corner's cold start at 200 nA, where it wakes at 1.107 V. The cycle
+half of `make photocurrent` has not been run.
+
 The release chatter that the design review of the first cut saw at ss, 0 C was looked for again on
 this cut. Copies of the ramp decks of the CI run above (ss, 0 C, samples 1 to 12) were run with the
 switch gate measured from 20 us after the wake until 10 us before the release. Storage dipped 48.9 to
