@@ -20,7 +20,7 @@ BLOCK_BENCHES := pvcell ibias_current vref_code vref_supply divider_step \
 .PHONY: all netlist model test tcltest signoff run benches records \
         sweep-kpar product-ramp-hot clamp-codes iq-hot en-toggle \
         mismatch photocurrent product-coldstart release-crossings \
-        divider-corners slopes-matrix crossings clean
+        divider-corners slopes-matrix crossings model-cycle clean
 all: netlist model
 
 # ---------------------------------------------------------------- netlists
@@ -81,7 +81,7 @@ run: netlist model layout
 # ---------------------------------------------------------------- recorded runs
 # Longer sweeps outside CI; each leaves its output in build/records/.
 records: sweep-kpar product-ramp-hot clamp-codes iq-hot product-coldstart \
-         release-crossings divider-corners slopes-matrix
+         release-crossings divider-corners slopes-matrix model-cycle
 
 sweep-kpar: netlist model layout
 	@mkdir -p $(RECORD)
@@ -159,6 +159,21 @@ photocurrent: netlist model layout
 	  $(SIM) coldstart --corner $$corner --at temp=0,70 --at iph=50n,100n,200n,500n; \
 	  $(SIM) cycle --corner $$corner --at temp=0,70 --at iph=50n,100n,200n,500n; \
 	done | tee $(RECORD)/photocurrent.txt
+
+# The behavioural model's cycles on the 10 uF store at 50 nA, tt, 27 C, and
+# its picture. The model bench runs first and its printed parameters are
+# passed to the cycle deck; the record is the model's, not the transistors'.
+model-cycle: SHELL := /bin/bash
+model-cycle: .SHELLFLAGS := -o pipefail -c
+model-cycle: netlist model layout
+	@mkdir -p $(RECORD)
+	@rm -f $(RECORD)/model-cycle.txt $(RECORD)/model-cycle-waves.txt
+	$(SIM) model --corner tt | tee $(RECORD)/model-cycle.txt
+	parameters=$$(grep -o 'param_[a-z_]*=[-+0-9.eE]*' $(RECORD)/model-cycle.txt \
+	  | sed 's/^param_/--at /'); \
+	test -n "$$parameters" || { echo "model-cycle: the model bench printed no parameters"; exit 1; }; \
+	$(SIM) model_cycle --corner tt $$parameters | tee -a $(RECORD)/model-cycle.txt
+	$(or $(PYTHON_EXE),python3) scripts/plot_model_cycle.py
 
 clean:
 	rm -rf build
