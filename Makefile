@@ -168,7 +168,9 @@ model-cycle: .SHELLFLAGS := -o pipefail -c
 model-cycle: netlist model layout
 	@mkdir -p $(RECORD)
 	@rm -f $(RECORD)/model-cycle.txt $(RECORD)/model-cycle-waves.txt
-	$(SIM) model --corner tt | tee $(RECORD)/model-cycle.txt
+	echo "Behavioural model record, not the transistors': tt, 27 C, 10 uF store at 50 nA" \
+	  | tee $(RECORD)/model-cycle.txt
+	$(SIM) model --corner tt | tee -a $(RECORD)/model-cycle.txt
 	parameters=$$(grep -o 'param_[a-z_]*=[-+0-9.eE]*' $(RECORD)/model-cycle.txt \
 	  | sed 's/^param_/--at /'); \
 	test -n "$$parameters" || { echo "model-cycle: the model bench printed no parameters"; exit 1; }; \
