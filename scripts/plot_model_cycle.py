@@ -127,7 +127,7 @@ def main():
     vector = os.path.join("build", "records", "model-cycle.mvg")
     with open(vector, "w") as handle:
         handle.write(drawing(rows))
-    command = ["magick", "-font", FONT, "mvg:" + vector, TARGET]
+    command = ["magick", "-font", FONT, "mvg:" + vector, "-strip", TARGET]
     try:
         subprocess.run(command, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
