@@ -272,7 +272,17 @@ on the whole transistor macro and prints their difference, which the locked row 
 judges. The bench's own runs on this revision (`signoff sim signoff/sourcewake.toml model --corner
 C`, 2026-12-25) gave 0.89 mV at tt; at ss the bench's first run, on the schematic comparator and
 driver, gave 1.23 mV. What the model misses is what the blocks alone miss: the driver's delay, the
-switch's load on storage and the bias interplay.
+switch's load on storage and the bias interplay. The model's own wake level is a project row,
+model_wake, held to the untrimmed band, and the planted fault vref_follower_width (the code-8
+follower of the reference drawn 62.00 um wide instead of 6.200 um) moves it to 1.242 V at tt, where
+the row catches it.
+
+`make model-cycle` records the full cycle on the model, not on the transistors: the 10 uF store,
+pre-charged to 1.0 V by a bench source, then charged by the stack at 50 nA at tt, 27 C, with the
+parameters of the model bench's tt run. In the run of 2026-12-25 it woke at 1.1104 V and released
+at 0.9088 V in each of three cycles, with a period of 78.6 s and 1.80 uJ delivered to the electrode
+in each (build/records/model-cycle.txt, picture doc/model/model-cycle.png, drawn by
+scripts/plot_model_cycle.py from that run).
 
 ## 3 Simulating the transistor macro
 

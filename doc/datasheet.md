@@ -94,3 +94,20 @@ switch (doc/layout/CELL.png) the blocks as extracted. The pictures are generated
 ![driver layout](layout/driver.png)
 
 ![switch layout](layout/switch.png)
+
+## 7 Behavioural model
+
+The Verilog-A model (model/sourcewake.va) takes its threshold, hysteresis, draw, on-resistance and
+leakage from the block benches at its corner, and its wake on the 20 V/s ramp lies within 0.89 mV
+of the transistors' at tt (model bench, 2026-12-25). The record below is the model's, not the
+transistors': the 10 uF store charged by the stack at 50 nA at tt, 27 C (`make model-cycle`,
+2026-12-25). It shows three cycles with the figures in the following table.
+
+| Figure | Value |
+|---|---|
+| wake | 1.1104 V |
+| release | 0.9088 V |
+| cycle period | 78.6 s |
+| energy into the electrode per cycle | 1.80 uJ |
+
+![model cycle](model/model-cycle.png)
