@@ -121,6 +121,19 @@ with its reason.
 | switch_ron | at most 50 Ohm | 41.6 Ohm | | ss, 0 C | extracted |
 | model_agreement | at most 10 mV | not built | | tt, ss | model |
 
+The table above is from the run before the comparator and the driver were simulated from their
+extracted netlists. The clean-clone `.ci/run` of commit f15795e (2026-12-25, 34.6 minutes of wall
+time, over the 30 minutes that CI aims at) simulated the comparator, driver and switch extracted
+and added the model. It met 35 of its 40 items there and ended SIGNOFF FAIL for sourcewake, and
+SIGNOFF PASS for the comparator, driver and switch. The following figures changed: wake_delay 51.3
+us at ss (extracted), model_agreement 0.89 mV at tt and 1.54 mV at ss, model_wake 1.110 to 1.114 V,
+wake_untrimmed 1.093 to 1.128 V, release_untrimmed 199.1 to 237.1 mV, wake_trimmed 1.091 to 1.118 V
+and release_trimmed 196.8 to 234.5 mV. Four items failed and now stand in signoff/pending with what
+was seen: clamp_stability at ff, 500 pF, 50 nA, whose operating point converged at 0.53 V of
+storage and read -128 degrees (the other 11 runs 58.1 to 90.1 degrees), and three runs that
+stopped with 'Timestep too small', the step to 1.26 V at ff (slopes_step_wake and slopes_step_on)
+and the tt run of en_slow (en_slow_dwell). No CI run has been made since those rows were added.
+
 The macro's configuration also holds rows of the project, which judge the fast rises, the restart
 after a collapse and slow EN edges against the specification's own bands. Their figures come from
 the same run.
