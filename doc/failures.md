@@ -97,3 +97,4 @@ ngspice runs of decks copied from their run folders.
 | Six of the twelve clamp loop operating points did not converge (clampstab at ss, all four, and at ff with 50 nA, same CI run); ngspice fell back to its transient operating point and read -0.37 V. | At ss, 0 C the NAND's stack nodes in the driver are held by femtoamps and sit 0.36 V away from their DC level at the end of the settling run, so Newton needs more than its default 100 iterations from the nodesets. Replacing every MIM by a plain capacitor, or gmin of 1e-13 in place of 2e-14, made it converge, while most single MIM changes did not, which marks an iteration count at its edge rather than a singular matrix. | The loop deck allows 500 iterations (itl1). The ss operating point then converges to the point of the plain-capacitor deck (60.49 against 60.42 deg), and clampstab gives 60.5 to 90.1 deg at ss and 72.0 to 90.7 at ff (`signoff sim ... clampstab`, 2026-12-25, and the clean-clone CI run of commit bc38510). |
 | The clamp at ff with trim code 15 (`make clamp-codes`, 2026-12-25) stopped at 55.1 ms, 0.55 V of storage, on its 10 V/s pre-charge. | The same arming snap, which the clamp bench had no guard on; code 8 at every corner and code 0 at ff had passed it. | The clamp bench carries the arming guard; the run then holds storage at 1.2608 V. |
 | With the driver simulated from its extracted netlist, the 0.1 V/s rise at ss, 0 C stopped at 6.55 s (0.655 V of storage), naming the divider's well diode (`signoff sim ... slopes`, 2026-12-25). | A copy of the deck with the driver's nodes saved showed TIMER already at storage and DET sliding down, with ARM rising over about a millisecond until ARMB, the inverter after it, fell; the stop came at ARMB's fall, which the guard on TIMER less DET does not see. | A third guard at 1 mV a step on ARM less ARMB in every bench that carries the arming guard. The same deck then completes (gate at least 99.93% of storage, wake at 1.1157 V), and so do the 0.1 V/s rises at ss, 70 C. |
+| Open: with the comparator and the driver extracted, the clean-clone CI run of commit f15795e read -128 deg for the clamp loop at ff, 500 pF, 50 nA, and stopped the step to 1.26 V at ff (22 us) and the tt run of en_slow (224 ms) with 'Timestep too small'. | The loop's operating point converged at 0.53 V of storage, another solution than the settled state. The two stops have not been bisected. | Listed in signoff/pending with what was seen; all three passed on the schematic cells. |
