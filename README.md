@@ -385,7 +385,9 @@ series, because the extraction holds capacitance only.
 
 Each drawn cell has a configuration of kind analog in signoff/, with DRC in the kit's KLayout deck,
 LVS by Magic and Netgen, and one row on that cell alone, simulated on its extracted netlist. The
-figures below are from the clean-clone `.ci/run` of commit bc38510 (2026-12-25).
+switch's figures below are from the clean-clone `.ci/run` of commit bc38510 (2026-12-25), and the
+driver's and comparator's from `signoff run` of their configurations on the branches where they were
+drawn (2026-12-25), which the clean-clone `.ci/run` of commit f15795e passed again (SIGNOFF PASS).
 
 | Cell | Area (um2) | Row | Limit | Figure (extracted) |
 |---|---|---|---|---|
