@@ -2,9 +2,9 @@
 .. design_review.rst  findings of the plan reviews and their coverage
 .. ------------------------------------------------------------------------------
 
-=====================
+======================
 sourcewake plan review
-=====================
+======================
 
 1 First review
 ==============
@@ -357,3 +357,25 @@ its repair and the run that covers it.
        listed; iq prints the waiting draw; `make product-coldstart`.
      - iq bench; `make product-coldstart` (written, its run still open in
        signoff/pending)
+
+6 Reading of the datasheet
+==========================
+
+The datasheet was read against the locked rows as a user applies it. The
+table below gives the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A trim code computed from 15 mV a code, and the model file's
+       defaults, each miss a locked row.
+     - medium
+     - The datasheet gives the code search and the fitted model parameters.
+     - datasheet, sections 2 and 7

@@ -106,7 +106,7 @@ with its reason.
 | quiescent_hot (stretch) | at most 60 nA | 67.8 nA (missed) | | ff, 70 C | schematic, switch extracted |
 | wake_untrimmed | 0.99 to 1.21 V | 1.131 V | 1.094 to 1.131 V, 36 runs | ss sample 11 | schematic, switch extracted |
 | release_untrimmed | 150 to 250 mV | 229.6 mV | 193.0 to 229.6 mV | ss sample 11 | schematic, switch extracted |
-| wake_trimmed | 1.07 to 1.13 V | 1.118 V | 1.088 to 1.118 V, 48 runs | ff, 70 C, sample 1 | schematic, switch extracted |
+| wake_trimmed (code chosen at 27 C by the search of the datasheet, section 2) | 1.07 to 1.13 V | 1.118 V | 1.088 to 1.118 V, 48 runs | ff, 70 C, sample 1 | schematic, switch extracted |
 | release_trimmed | 150 to 250 mV | 220.5 mV | 190.7 to 220.5 mV | ss, 70 C, sample 2 | schematic, switch extracted |
 | cold_start_wake | 0.99 to 1.21 V | 1.127 V | 1.110 to 1.127 V | ss, 70 C, 50 nA | schematic, switch extracted |
 | cold_start_off | at least 90% | 99.30% | 99.30 to 99.98% | ss, 0 C, 50 nA | schematic, switch extracted |
@@ -283,9 +283,9 @@ comparator's trip points with AWAKE low and high, the draw with EN low at 1.2 an
 open switch at 0 and 70 C, and an on-resistance run. It then runs the 20 V/s ramp on the model and
 on the whole transistor macro and prints their difference, which the locked row model_agreement
 judges. The bench's own runs on this revision (`signoff sim signoff/sourcewake.toml model --corner
-C`, 2026-12-25) gave 0.89 mV at tt; at ss the bench's first run, on the schematic comparator and
-driver, gave 1.23 mV. What the model misses is what the blocks alone miss: the driver's delay, the
-switch's load on storage and the bias interplay. The model's own wake level is a project row,
+tt,ss`, 2026-12-25) gave 0.89 mV at tt and 1.54 mV at ss, and the parameters that they printed are
+listed in the datasheet, section 7. What the model misses is what the blocks alone miss: the
+driver's delay, the switch's load on storage and the bias interplay. The model's own wake level is a project row,
 model_wake, held to the untrimmed band, and the planted fault vref_follower_width (the code-8
 follower of the reference drawn 62.00 um wide instead of 6.200 um) moves it to 1.242 V at tt, where
 the row catches it.

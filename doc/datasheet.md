@@ -23,7 +23,24 @@ internal pull, so a product ties them.
 | VSS | ground | inout | 0 V | ground and substrate |
 | VLOAD | power | output | 0 to VSTORE | switched electrode, 300 nF in parallel with 1 kOhm |
 | EN | digital | input | VSS or VSTORE | high allows wake; low holds the switch off and clears the wake state |
-| TRIM3 to TRIM0 | digital | input | VSS or VSTORE | offset binary, code 8 centres, +15 mV on the threshold per code |
+| TRIM3 to TRIM0 | digital | input | VSS or VSTORE | offset binary, code 8 centres, nominally +15 mV on the threshold per code |
+
+Averaged over codes 0 to 4, 4 to 8, 8 to 12 and 12 to 15, one trim code moves the threshold by 10.9
+to 18.0 mV, and over all 15 codes by 12.9 to 16.7 mV, at tt, ss and ff from 0 to 70 C without
+mismatch (vref_code bench on the schematic, `--corner tt,ss,ff --at temp=0,27,70`, 2026-12-25,
+build/records/vref-trim-step.txt). With mismatch one step can be larger still. The code is therefore
+chosen at 27 C by ramping the storage through the threshold. The wake is measured at code 8, the
+code that 15 mV a code predicts from it is ramped, and where that wake lies more than 7.5 mV from
+1.10 V the next code towards 1.10 V is ramped as well. Of the codes ramped, the one whose wake lies
+nearest 1.10 V is kept. The trimmed rows in the README, section 2, are for codes chosen this way.
+
+A code computed from 15 mV a code alone misses the trimmed band on some dies at the fast corner and
+70 C. In the trim bench at ff, 70 C with 8 mismatch samples (the comparator, driver and switch
+extracted, `--samples 8`, 2026-12-25, build/records/trim-ff70.txt), sample 7 woke at 1.0771, 1.0964
+and 1.1130 V at 27 C with codes 8, 9 and 10, so its steps were 19.3 and 16.6 mV. The computed code
+is 10, and the bench's ramp of that sample at 70 C, rerun with code 10, woke at 1.1313 V, over the
+1.13 V limit. The
+search keeps code 9, which woke at 1.1136 V at 70 C.
 
 ## 3 Default conditions
 
@@ -98,9 +115,30 @@ switch (doc/layout/CELL.png) the blocks as extracted. The pictures are generated
 ## 7 Behavioural model
 
 The Verilog-A model (model/sourcewake.va) takes its threshold, hysteresis, draw, on-resistance and
-leakage from the block benches at its corner, and its wake on the 20 V/s ramp lies within 0.89 mV
-of the transistors' at tt (model bench, 2026-12-25). The record below is the model's, not the
-transistors': the 10 uF store charged by the stack at 50 nA at tt, 27 C (`make model-cycle`,
+leakage from the block benches at its corner. The defaults in the file are round targets, not any
+corner's fit, and must be replaced by the values of the corner simulated. The model bench printed
+the values in the following table, given here in the file's units (`signoff sim
+signoff/sourcewake.toml model --corner tt,ss`, 2026-12-25, build/records/model-params.txt). It fits
+the draw and the leakage at 0 and 70 C and the draw's exponent between 0.9 and 1.2 V of storage, so
+tnom is 0 C and viq is 1.2 V. trim_step, sharpness and tau keep their defaults.
+
+| Parameter | Unit | Default | tt, 27 C | ss, 0 C |
+|---|---|---|---|---|
+| vwake | V | 1.10 | 1.1109 | 1.1140 |
+| hyst | V | 0.200 | 0.20255 | 0.22027 |
+| iq | A | 5e-9 | 6.5352e-9 | 5.9854e-9 |
+| viq | V | 1.2 | 1.2 | 1.2 |
+| iq_power | | 1.0 | 0.25826 | -0.082532 |
+| iq_tc | 1/K | 0.03 | 0.0072435 | 0.0031402 |
+| leak | A | 1e-9 | 2.9922e-10 | 6.2386e-11 |
+| leak_tc | 1/K | 0.05 | 0.050777 | 0.053948 |
+| ron | Ohm | 40 | 38.647 | 41.614 |
+| tnom | C | 27 | 0 | 0 |
+
+With these values the model's wake on the 20 V/s ramp at code 8 lies within 0.89 mV of the
+transistors' at tt and 1.54 mV at ss (the comparator, driver and switch extracted), against the
+10 mV of the specification. The record below is the model's, not the transistors': the 10 uF store
+charged by the stack at 50 nA at tt, 27 C, with the tt values above (`make model-cycle`,
 2026-12-25). It shows three cycles with the figures in the following table.
 
 | Figure | Value |
