@@ -123,16 +123,21 @@ with its reason.
 
 The table above is from the run before the comparator and the driver were simulated from their
 extracted netlists. The clean-clone `.ci/run` of commit f15795e (2026-12-25, 34.6 minutes of wall
-time, over the 30 minutes that CI aims at) simulated the comparator, driver and switch extracted
-and added the model. It met 35 of its 40 items there and ended SIGNOFF FAIL for sourcewake, and
-SIGNOFF PASS for the comparator, driver and switch. The following figures changed: wake_delay 51.3
-us at ss (extracted), model_agreement 0.89 mV at tt and 1.54 mV at ss, model_wake 1.110 to 1.114 V,
+time, over the 30 minutes that CI aims at) simulated the comparator, driver and switch extracted and
+added the model. It met 35 of its 40 items there and ended SIGNOFF FAIL for sourcewake, and SIGNOFF
+PASS for the comparator, driver and switch. The following figures changed: wake_delay 51.3 us at ss
+(extracted), model_agreement 0.89 mV at tt and 1.54 mV at ss, model_wake 1.110 to 1.114 V,
 wake_untrimmed 1.093 to 1.128 V, release_untrimmed 199.1 to 237.1 mV, wake_trimmed 1.091 to 1.118 V
 and release_trimmed 196.8 to 234.5 mV. Four items failed and now stand in signoff/pending with what
-was seen: clamp_stability at ff, 500 pF, 50 nA, whose operating point converged at 0.53 V of
-storage and read -128 degrees (the other 11 runs 58.1 to 90.1 degrees), and three runs that
-stopped with 'Timestep too small', the step to 1.26 V at ff (slopes_step_wake and slopes_step_on)
-and the tt run of en_slow (en_slow_dwell). No CI run has been made since those rows were added.
+was seen: clamp_stability at ff, 500 pF, 50 nA, whose operating point converged at 0.53 V of storage
+and read -128 degrees (the other 11 runs 58.1 to 90.1 degrees), and three runs that stopped with
+'Timestep too small', the step to 1.26 V at ff (slopes_step_wake and slopes_step_on) and the tt run
+of en_slow (en_slow_dwell). The clean-clone `.ci/run` of commit 8e93db6 (2026-12-25, empty HOME,
+CI=true, 40.3 minutes of wall time, again over the aim) gave the same figures. It met the same 35 of
+40 items, and the other five are the four above and en_slow_through, whose tt run is the en_slow run
+that stopped; all five stand in signoff/pending. It caught the macro's three planted faults and
+ended SIGNOFF OPEN for sourcewake and SIGNOFF PASS for the comparator, driver and switch, so CI
+passed.
 
 The macro's configuration also holds rows of the project, which judge the fast rises, the restart
 after a collapse and slow EN edges against the specification's own bands. Their figures come from
