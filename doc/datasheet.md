@@ -39,8 +39,7 @@ A code computed from 15 mV a code alone misses the trimmed band on some dies at 
 extracted, `--samples 8`, 2026-12-25, build/records/trim-ff70.txt), sample 7 woke at 1.0771, 1.0964
 and 1.1130 V at 27 C with codes 8, 9 and 10, so its steps were 19.3 and 16.6 mV. The computed code
 is 10, and the bench's ramp of that sample at 70 C, rerun with code 10, woke at 1.1313 V, over the
-1.13 V limit. The
-search keeps code 9, which woke at 1.1136 V at 70 C.
+1.13 V limit. The search keeps code 9, which woke at 1.1136 V at 70 C.
 
 ## 3 Default conditions
 
@@ -116,9 +115,13 @@ switch (doc/layout/CELL.png) the blocks as extracted. The pictures are generated
 
 The Verilog-A model (model/sourcewake.va) takes its threshold, hysteresis, draw, on-resistance and
 leakage from the block benches at its corner. The defaults in the file are round targets, not any
-corner's fit, and must be replaced by the values of the corner simulated. The model bench printed
-the values in the following table, given here in the file's units (`signoff sim
-signoff/sourcewake.toml model --corner tt,ss`, 2026-12-25, build/records/model-params.txt). It fits
+corner's fit, and must be replaced by the values of the corner simulated. On the same 20 V/s ramp as
+the model bench's, the file as shipped woke at 1.0996 V at tt and at ss, 11.7 and 15.5 mV below the
+transistors' 1.1113 and 1.1151 V (the bench's model ramp rerun with no parameters on the card,
+2026-12-25, build/records/model-defaults/), against the 10 mV of the specification. The model bench
+printed the values in the following table, given here in the file's units (`signoff sim
+signoff/sourcewake.toml model --corner tt,ss`, 2026-12-25, build/records/model-params.txt), from
+block runs with the comparator, driver and switch extracted and the other blocks schematic. It fits
 the draw and the leakage at 0 and 70 C and the draw's exponent between 0.9 and 1.2 V of storage, so
 tnom is 0 C and viq is 1.2 V. trim_step, sharpness and tau keep their defaults.
 
@@ -136,8 +139,7 @@ tnom is 0 C and viq is 1.2 V. trim_step, sharpness and tau keep their defaults.
 | tnom | C | 27 | 0 | 0 |
 
 With these values the model's wake on the 20 V/s ramp at code 8 lies within 0.89 mV of the
-transistors' at tt and 1.54 mV at ss (the comparator, driver and switch extracted), against the
-10 mV of the specification. The record below is the model's, not the transistors': the 10 uF store
+transistors' at tt and 1.54 mV at ss (the comparator, driver and switch extracted). The record below is the model's, not the transistors': the 10 uF store
 charged by the stack at 50 nA at tt, 27 C, with the tt values above (`make model-cycle`,
 2026-12-25). It shows three cycles with the figures in the following table.
 
